@@ -1,0 +1,36 @@
+# needlebias build and checks
+PYTHON ?= python3
+CONFIG := signoff/needlebias.toml
+
+.PHONY: all netlists gmid sizes main pytest signoff test plots clean
+
+all: netlists
+
+netlists: circuit/mirror_array.spice
+
+circuit/mirror_array.spice: tools/mirror_array.py
+	$(PYTHON) tools/mirror_array.py --out $@
+
+gmid:
+	$(PYTHON) tools/gmid.py
+
+sizes: gmid
+	$(PYTHON) tools/size.py
+
+# whole circuit at tt, printing the output currents
+main: netlists
+	signoff sim $(CONFIG) main --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+plots: netlists
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,133 @@
+"""Decks and ngspice runs of the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuit" / "needlebias.spice"
+OUTPUTS = 4
+CODE_BITS = 5
+TRIM_BITS = 4
+INPUT_OHM = 1e3
+OUTPUT_OHM = 100
+OUTPUT_VOLT = 0.6
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|undefined parameter|too (few|many) parameters")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """What the sign-off tool passes to a command bench."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+
+def pins():
+    """Input pins of the top, in port order after the outputs."""
+    codes = [f"code{output}_{bit}" for output in range(OUTPUTS) for bit in range(CODE_BITS)]
+    return codes + ["hi"] + [f"trim_{bit}" for bit in range(TRIM_BITS)]
+
+
+def dut_line():
+    outputs = " ".join(f"out{output}" for output in range(OUTPUTS))
+    return f"xdut vdd 0 {outputs} {' '.join(pins())} gmtest needlebias"
+
+
+def head(title, corner, transient=False):
+    lines = [f"* {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {TOP}"]
+    if transient:
+        lines.append(".options method=gear reltol=1e-4")
+    return lines
+
+
+def static_drive(levels, vdd, driven=()):
+    """DC sources behind 1 kOhm on every input, named v<pin>, and the outputs held at 0.6 V.
+
+    `levels` maps a pin to 0 or 1; pins not named are low. Pins in `driven` get
+    only their resistor, from the node <pin>_src that the caller drives."""
+    lines = ["vsupply vdd 0 {vdd}"]
+    for pin in pins():
+        if pin not in driven:
+            lines.append(f"v{pin} {pin}_src 0 dc {levels.get(pin, 0) * vdd:g}")
+        lines.append(f"r{pin} {pin}_src {pin} {INPUT_OHM:g}")
+    for output in range(OUTPUTS):
+        lines += [f"vout{output} out{output}_src 0 dc {OUTPUT_VOLT}", f"rout{output} out{output}_src out{output} {OUTPUT_OHM:g}"]
+    return lines
+
+
+def code_levels(code, hi, trim):
+    """Pin levels for one code on every output, the range bit and the trim code."""
+    levels = {"hi": int(hi)}
+    for output in range(OUTPUTS):
+        for bit in range(CODE_BITS):
+            levels[f"code{output}_{bit}"] = (code >> bit) & 1
+    for bit in range(TRIM_BITS):
+        levels[f"trim_{bit}"] = (trim >> bit) & 1
+    return levels
+
+
+def run(lines, name, folder):
+    """Write deck `name`.sp in `folder`, run ngspice on one thread, and return its log.
+
+    Raises SimulationError when ngspice fails or its log shows an error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"PDK": os.environ.get("PDK", "ihp-sg13g2"), "OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERRORS.search(log)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"ngspice failed on {deck}: {found[0].strip() if found else f'exit {done.returncode}'}")
+    return log
+
+
+def check_operating_point(log, what):
+    """Raise when ngspice fell back to a transient operating point.
+
+    The fallback can leave the start-up loop or a latch in a false state and still
+    report success, so a bench that relies on DC must not trust it."""
+    if "Transient op started" in log:
+        raise SimulationError(f"{what} needed the transient fallback for its operating point")
+
+
+def replica_probe(netlist_text, quantity="gm"):
+    """The probe of the replica's diode-connected NMOS, found in the replica subcircuit."""
+    match = re.search(r"(?ims)^\.subckt\s+replica\s+(.*?)$(.*?)^\.ends", netlist_text.replace("\n+", " "))
+    if not match:
+        raise SimulationError("the netlist has no replica subcircuit")
+    ports = match[1].split()
+    if len(ports) != 4:
+        raise SimulationError("the replica does not have the ports vdd vss pg rep")
+    rep = ports[3].lower()
+    for line in match[2].splitlines():
+        words = line.lower().split()
+        if len(words) >= 6 and words[0].startswith("x") and words[5] == "sg13_lv_nmos" and words[1] == words[2] == rep:
+            return f"@n.xdut.xreplica.{words[0]}.nsg13_lv_nmos[{quantity}]"
+    raise SimulationError("the replica has no diode-connected sg13_lv_nmos on its rep port")
+
+
+def fail(message):
+    print(f"bench failed: {message}", file=sys.stderr)
+    return 1

@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Transistor sizes of every block, checked against the gm/ID tables or given with their reason."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import gmid
+
+CIRCUIT_DIR = gmid.ROOT / "circuit"
+
+# One row per group of devices that share a size. `devices` is a regular expression on
+# the instance names of the block. A row sizes from the tables with the drain current (A),
+# the gate length (um) and one of gm_id (1/V), vdsat (V) or vgs (V); vsb picks the table
+# (0 or 0.1 V). A row whose size follows from something else gives its reason instead.
+# A label replaces a long expression in the printout.
+# Currents are at tt, 1.2 V, 27 C, trim code 8, low range unless noted.
+CRITERIA = {
+    "core": [
+        {"devices": r"xm[34]", "type": "pmos", "current": 10e-6, "length": 2.0, "vgs": 0.587,
+         "criterion": "pg device, VSG 0.587 V at 10 uA, L 2 um for VA near 23 V"},
+        {"devices": r"xm1", "type": "nmos", "current": 10e-6, "length": 1.0, "gm_id": 10.0,
+         "criterion": "gm 100 uS at 10 uA"},
+        {"devices": r"xm2[a-d]", "reason": "exactly M1, four separate units for K = 4"},
+        {"devices": r"xm_sw[0-3]", "reason": "Ron under a tenth of its segment at ss, 1.08 V, 0 C"},
+    ],
+    "ota": [
+        {"devices": r"xm_tail_copy", "reason": "one fifth of the pg device, 2.2 uA"},
+        {"devices": r"xm_tail(_diode)?", "type": "nmos", "current": 2.2e-6, "length": 1.0, "gm_id": 22.0,
+         "criterion": "gm/ID 22 for a tail VDSAT near 0.1 V"},
+        {"devices": r"xm_in[pn]", "type": "nmos", "current": 1.1e-6, "length": 1.0, "gm_id": 30.0,
+         "criterion": "33 uS at 1.1 uA, weak inversion"},
+        {"devices": r"xm_load(_diode)?",
+         "reason": "W/L twice the tail copy's, removes the false state at ff_hot, L 4 um for gain"},
+    ],
+    "startup": [
+        {"devices": r"xm_pullup", "type": "pmos", "current": 0.58e-6, "length": 10.0, "vgs": 1.2,
+         "criterion": "0.58 uA with the gate at vss"},
+        {"devices": r"xm_sense", "reason": "trips at nb near 0.3 V"},
+        {"devices": r"xm_inv_[pn]", "reason": "small inverter for the injector gate"},
+        {"devices": r"xm_kick", "reason": "limits the pg pull-down to about 5 uA, minimum W"},
+        {"devices": r"xm_inject", "reason": "30 uA into nmir while active"},
+    ],
+    "replica": [
+        {"devices": r"xm2", "reason": "exactly M3"},
+        {"devices": r"xm1", "reason": "exactly M1"},
+    ],
+    "reference": [
+        {"devices": r"xcopy", "reason": "exactly M3, carries the core current"},
+        {"devices": r"xlevel", "reason": "exactly M3, holds the copy's drain one VSG above vss"},
+        {"devices": r"xcas[0-7]", "reason": "twice the output cascode, takes back VGS at 0.02 to 0.06 V of VDS"},
+        {"devices": r"xinv[np]|xpass[np]|xpull", "label": "inverter, switches", "reason": "minimum logic and switches, no DC current"},
+    ],
+    "cas_bias": [
+        {"devices": r"xsense", "reason": "1.6 units of width at the unit's L"},
+        {"devices": r"xp(copy|diode)", "reason": "1:1 mirror, L 2 um for VA near 20 V"},
+        {"devices": r"xdiode", "reason": "tuned in the array bench for compliance at ss_cold"},
+    ],
+    "mirror_array": [
+        {"devices": r"xref[0-7]|xout[0-3]_[0-5]_\d+", "label": "xref*, xout*",
+         "reason": "60 um2 of gate for 1.5 % sigma at 1.25 uA, L 6 um lifts nmir"},
+    ],
+    "sink": [
+        {"devices": r"xcas[0-5]_\d+", "label": "xcas*",
+         "reason": "minimum L for off leakage, W/L 23 for VDSAT 0.155 V at 7 uA at ff_hot"},
+        {"devices": r"xinv[np]\d|xpass[np]\d|xpull\d", "label": "inverters, switches", "reason": "minimum logic and switches, no DC current"},
+    ],
+}
+
+
+def transistors(text):
+    """(name, model, W um, L um) of every sg13_lv transistor in a netlist."""
+    found = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        models = [word for word in words if word.lower() in ("sg13_lv_nmos", "sg13_lv_pmos")]
+        if not models:
+            continue
+        values = dict(re.findall(r"(?i)\b(w|l)=([0-9.]+)u", line))
+        values = {key.lower(): float(value) for key, value in values.items()}
+        found.append((words[0].lower(), models[0].lower(), values.get("w"), values.get("l")))
+    return found
+
+
+def netlist(block, folder=CIRCUIT_DIR):
+    return transistors((Path(folder) / f"{block}.spice").read_text())
+
+
+def members(row, devices):
+    pattern = re.compile(rf"(?:{row['devices']})$")
+    return [device for device in devices if pattern.match(device[0])]
+
+
+def size(table, entry):
+    """Width (um), gm/ID, VGS, VDSAT and Early voltage of one device from the tables."""
+    length, current, vsb = entry["length"], entry["current"], entry.get("vsb", 0.0)
+    if "gm_id" in entry:
+        gm_id = entry["gm_id"]
+    elif "vdsat" in entry:
+        gm_id = gmid.lookup_by(table, length, "vdsat", entry["vdsat"], "gm_id", vsb)
+    elif "vgs" in entry:
+        gm_id = gmid.lookup_by(table, length, "vgs", entry["vgs"], "gm_id", vsb)
+    else:
+        density = current / (entry["width"] * 1e-6)
+        gm_id = gmid.lookup_by(table, length, "id_w", density, "gm_id", vsb)
+    density = gmid.lookup(table, length, gm_id, "id_w", vsb)
+    return {"width": entry.get("width", current / density * 1e6), "gm_id": gm_id,
+            "vgs": gmid.lookup(table, length, gm_id, "vgs", vsb),
+            "vdsat": gmid.lookup(table, length, gm_id, "vdsat", vsb),
+            "early": 1 / gmid.lookup(table, length, gm_id, "gds_id", vsb)}
+
+
+def report(tables, blocks=None, folder=CIRCUIT_DIR):
+    """Lines of the size report, one per row of CRITERIA."""
+    lines = [f"{'block':13} {'devices':20} {'n':>3} {'W/L used um':>22} {'W table':>8} {'diff %':>7}  criterion or reason"]
+    for block, rows in CRITERIA.items():
+        if blocks and block not in blocks:
+            continue
+        devices = netlist(block, folder)
+        for row in rows:
+            group = members(row, devices)
+            sizes = sorted({(device[2], device[3]) for device in group})
+            used = ", ".join(f"{w:g}/{l:g}" for w, l in sizes) if sizes else "none"
+            start = f"{block:13} {row.get('label', row['devices']):20} {len(group):3} {used:>22}"
+            if "reason" in row:
+                lines.append(f"{start} {'':>8} {'':>7}  {row['reason']}")
+                continue
+            try:
+                result = size(tables[row["type"]], row)
+            except gmid.TableError as error:
+                lines.append(f"{start} {'-':>8} {'':>7}  {row['criterion']} ({error})")
+                continue
+            difference = f"{100 * (sizes[0][0] / result['width'] - 1):+7.1f}" if len(sizes) == 1 else f"{'':>7}"
+            lines.append(f"{start} {result['width']:8.3f} {difference}  {row['criterion']} "
+                         f"(gm/ID {result['gm_id']:.1f}, VGS {result['vgs']:.3f} V, VDSAT {result['vdsat']:.3f} V, "
+                         f"VA {result['early']:.1f} V)")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default=str(gmid.TABLE_DIR))
+    parser.add_argument("blocks", nargs="*", help="blocks to print (default: all)")
+    args = parser.parse_args(argv)
+    tables = {kind: gmid.load(gmid.table_path(f"sg13_lv_{kind}", args.tables)) for kind in ("nmos", "pmos")}
+    print("\n".join(report(tables, args.blocks)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
