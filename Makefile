@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/needlebias.toml
 
-.PHONY: all netlists gmid sizes main pytest signoff test plots clean
+.PHONY: all netlists gmid sizes main pytest signoff test plots crossings clean
 
 all: netlists
 
@@ -31,6 +31,10 @@ test: pytest signoff
 
 plots: netlists
 	$(PYTHON) tools/plots.py
+
+# whole-circuit benches at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/latest -j 2
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@
 * tail bias
 * 2 uA, one fifth of the 8/2 pg device at the same L
 xm_tail_copy nt pg vdd vdd sg13_lv_pmos w=1.6u l=2u ng=1
-* gm/ID near 22 at 2 uA, so the tail saturates near 0.1 V
+* gm/ID near 25 at 2.2 uA, so the tail saturates near 0.12 V
 xm_tail_diode nt nt vss vss sg13_lv_nmos w=8u l=1u ng=1
 * 1:1 with its diode
 xm_tail tail nt vss vss sg13_lv_nmos w=8u l=1u ng=1

@@ -1,5 +1,5 @@
 * start-up, pulls pg down and charges nmir until nb has risen
-.subckt startup vdd vss nb pg nmir
+.subckt startup vdd vss nb pg nmir release
 
 * sense of nb
 * weak pull-up, 0.4 to 0.7 uA, the only current left after release

@@ -4,9 +4,9 @@
 import argparse
 from pathlib import Path
 
-UNIT_W = 10.0
+UNIT_W = 8.0
 UNIT_NG = 1
-UNIT_L = 6.0
+UNIT_L = 5.0
 OUTPUTS = 4
 GROUP_UNITS = [4, 1, 2, 4, 8, 16]
 REFERENCE_SLICES = 8
@@ -25,9 +25,10 @@ def netlist():
         f".subckt mirror_array vss nmir {' '.join(refs)}",
         f"+ {' '.join(drains)}",
         "",
-        f"* unit W={UNIT_W:g}u L={UNIT_L:g}u: {UNIT_W * UNIT_L:g} um2 of gate at gm/ID near 20 holds the "
-        "current sigma near 1% at 1.25 uA,",
-        "* and the long L lifts VGS (nmir) so the reference cascodes keep some VDS at ff_hot",
+        f"* unit W={UNIT_W:g}u L={UNIT_L:g}u: {UNIT_W * UNIT_L:g} um2 of gate holds the current sigma "
+        "near 1.5% at 1.25 uA.",
+        "* W/L 1.6 lifts nmir for the reference cascodes, and the smaller gate area lets nmir settle",
+        "* within 2 us after a range step.",
         "",
         "* reference slices",
     ]

@@ -27,16 +27,16 @@ CRITERIA = {
     ],
     "ota": [
         {"devices": r"xm_tail_copy", "reason": "one fifth of the pg device, 2.2 uA"},
-        {"devices": r"xm_tail(_diode)?", "type": "nmos", "current": 2.2e-6, "length": 1.0, "gm_id": 22.0,
-         "criterion": "gm/ID 22 for a tail VDSAT near 0.1 V"},
-        {"devices": r"xm_in[pn]", "type": "nmos", "current": 1.1e-6, "length": 1.0, "gm_id": 30.0,
-         "criterion": "33 uS at 1.1 uA, weak inversion"},
+        {"devices": r"xm_tail(_diode)?", "type": "nmos", "current": 2.2e-6, "length": 1.0, "gm_id": 24.6,
+         "criterion": "gm/ID near 25, so the tail saturates near 0.12 V"},
+        {"devices": r"xm_in[pn]", "type": "nmos", "current": 1.1e-6, "length": 1.0, "gm_id": 28.8,
+         "vsb": 0.1, "criterion": "32 uS at 1.1 uA, weak inversion, source 0.22 V above the bulk"},
         {"devices": r"xm_load(_diode)?",
          "reason": "W/L twice the tail copy's, removes the false state at ff_hot, L 4 um for gain"},
     ],
     "startup": [
-        {"devices": r"xm_pullup", "type": "pmos", "current": 0.58e-6, "length": 10.0, "vgs": 1.2,
-         "criterion": "0.58 uA with the gate at vss"},
+        {"devices": r"xm_pullup",
+         "reason": "about 0.6 uA with the gate at vss and 1.2 V across it, outside the 0.6 V tables, so set in the start-up bench"},
         {"devices": r"xm_sense", "reason": "trips at nb near 0.3 V"},
         {"devices": r"xm_inv_[pn]", "reason": "small inverter for the injector gate"},
         {"devices": r"xm_kick", "reason": "limits the pg pull-down to about 5 uA, minimum W"},
@@ -46,6 +46,11 @@ CRITERIA = {
         {"devices": r"xm2", "reason": "exactly M3"},
         {"devices": r"xm1", "reason": "exactly M1"},
     ],
+    "ref_filter": [
+        {"devices": r"xinv[np]", "label": "inverter", "reason": "minimum logic, drives only the kick gates"},
+        {"devices": r"xm_kick_(top|bottom)", "reason": "about 50 uA at tt with the gate at vdd, to pull the 10 pF of pgf down within the start-up"},
+        {"devices": r"xm_hold", "reason": "minimum switch, holds the kick stack at pg after release so the off kick cannot leak"},
+    ],
     "reference": [
         {"devices": r"xcopy", "reason": "exactly M3, carries the core current"},
         {"devices": r"xlevel", "reason": "exactly M3, holds the copy's drain one VSG above vss"},
@@ -53,13 +58,13 @@ CRITERIA = {
         {"devices": r"xinv[np]|xpass[np]|xpull", "label": "inverter, switches", "reason": "minimum logic and switches, no DC current"},
     ],
     "cas_bias": [
-        {"devices": r"xsense", "reason": "1.6 units of width at the unit's L"},
+        {"devices": r"xsense", "reason": "1.6 units of width at the unit's L, for about 2.3 uA low and 8.2 uA high"},
         {"devices": r"xp(copy|diode)", "reason": "1:1 mirror, L 2 um for VA near 20 V"},
-        {"devices": r"xdiode", "reason": "tuned in the array bench for compliance at ss_cold"},
+        {"devices": r"xdiode", "reason": "tuned with its rppd degeneration on the main and comply benches"},
     ],
     "mirror_array": [
         {"devices": r"xref[0-7]|xout[0-3]_[0-5]_\d+", "label": "xref*, xout*",
-         "reason": "60 um2 of gate for 1.5 % sigma at 1.25 uA, L 6 um lifts nmir"},
+         "reason": "40 um2 of gate for a 1.5 % current sigma at 1.25 uA, W/L 1.6 lifts nmir, small gate area for range settling"},
     ],
     "sink": [
         {"devices": r"xcas[0-5]_\d+", "label": "xcas*",

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""Datasheet plots at tt: output current against code, loop return ratio, start-up."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import dnl  # noqa: E402
+from measure import read_columns, return_ratio  # noqa: E402
+
+CONFIG = "signoff/needlebias.toml"
+OUT = ROOT / "doc" / "plots"
+RUNS = {"dnl": ["--samples", "0"], "loop": [], "startup": []}
+
+
+def simulate(bench):
+    """Run one bench at tt through signoff and return its run folder."""
+    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", "tt", *RUNS[bench]]
+    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    return ROOT / "build" / "signoff" / f"needlebias.sim.{bench}" / "spec" / bench / "tt"
+
+
+def caption(bench):
+    return "signoff sim " + " ".join([CONFIG, bench, "--corner", "tt", *RUNS[bench]])
+
+
+def plot_codes(folder):
+    curves = dnl.curves(read_columns(folder / "dnl.txt"))
+    codes = np.arange(dnl.CODES)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for range_bit, label in ((0, "low range"), (1, "high range")):
+        axis.plot(codes, curves[(0, range_bit)] * 1e6, "o-", markersize=3, label=f"out0, {label}")
+        axis.plot(codes, (4 + codes) * 1.25 * (4 if range_bit else 1), "k:", linewidth=0.8)
+    axis.set_xlabel("code")
+    axis.set_ylabel("output current (uA)")
+    axis.set_title("Output current at tt, trim code 8 (dotted: nominal)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, caption("dnl"), fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(OUT / "iout_vs_code.png", dpi=110)
+
+
+def plot_loop(folder):
+    voltage = read_columns(folder / "loop_voltage.txt", 3)
+    current = read_columns(folder / "loop_current.txt", 3)
+    frequency = voltage[:, 0]
+    # i(vtian) flows from the load side to the OTA side, as bench/loop.py takes it
+    ratio = return_ratio(voltage[:, 1] + 1j * voltage[:, 2], -(current[:, 1] + 1j * current[:, 2]))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.semilogx(frequency, 20 * np.log10(np.abs(ratio)))
+    top.axhline(0, color="k", linewidth=0.6)
+    top.set_ylabel("|T| (dB)")
+    top.set_title("Loop return ratio at tt, trim code 8 (Tian probe at pg)", fontsize=9)
+    bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(ratio))))
+    bottom.axhline(-180, color="k", linewidth=0.6)
+    bottom.set_ylabel("phase of T (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3, which="both")
+    figure.text(0.01, 0.01, caption("loop"), fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(OUT / "loop_tt.png", dpi=110)
+
+
+def plot_startup(folder):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for hi in (0, 1):
+        for code in (0, 31):
+            columns = read_columns(folder / f"startup_hi{hi}_code{code}.txt", 6)
+            nominal = (4 + code) * 1.25e-6 * (4 if hi else 1)
+            axis.plot(columns[:, 0] * 1e6, -columns[:, 2] / nominal, label=f"hi {hi}, code {code}")
+    axis.plot(columns[:, 0] * 1e6, columns[:, 1] / 1.2, "k--", linewidth=0.8, label="vdd / 1.2 V")
+    axis.set_ylim(-0.1, 1.6)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("out0 current / nominal")
+    axis.set_title("Start-up on a 10 us supply ramp at tt", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, caption("startup"), fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(OUT / "startup_tt.png", dpi=110)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    plot_codes(simulate("dnl"))
+    plot_loop(simulate("loop"))
+    plot_startup(simulate("startup"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,3 +19,33 @@ Fix: Cc and Rz hang on the OTA's pg port. In the top both ports are the same net
 With unit cascodes of L = 1 um, an off cascode leaked 141 nA at ff, 85 C, which added 4.4 uA to a low-range output at code 0. Longer devices of this kit have a lower threshold.
 
 Fix: unit cascodes of minimum length (3 / 0.13 um), which leak 3.6 nA each there.
+
+## Outputs 7% high at the typical corner
+
+The first whole circuit at tt, trim code 8, gave 21.46 uA at code 12 in the low range against 20 uA, so main_typical (5%) missed at 7.3%. Two causes added up. M1 ran at gm/ID 9.6, so the core carried 10.5 uA at gm = 100 uS. The reference slice cascodes were out of saturation (below), which put another 2% on the outputs.
+
+Fix: M1, the four M2 units and the replica diode went from 1.8 to 1.92 um, which gives gm/ID 10.0 and 9.975 uA, and R was lengthened to keep code 8 the typical code. The reference fix is below. main_typical is now 1.3% (run S1).
+
+## Reference slice cascodes out of saturation
+
+A slice cascode's drain is nmir, one unit VGS above vss, which is only 0.15 to 0.22 V in the low range at tt and ff_hot, because the 10 / 6 um unit runs deep in weak inversion and this kit's NMOS threshold is low. The cascodes went into triode and the reference units sat up to 50 mV below the output units. The unit's current still rises 3.5 to 5% per 100 mV of VDS, so the outputs ran 1.5 to 5% high and the range ratio at ff_hot fell to 3.89.
+
+Fix: the slice cascodes are twice the output cascode's width, which takes back the VGS that DIBL and triode add at 20 to 60 mV of VDS, so reference and output units see nearly the same VDS. The cascoded-diode reference of the plan needs the unit's VGS to exceed its own VDSAT plus the cascode's, and that does not hold here at every corner. At ff_hot the low range still reads about 1.5% high, which leaves main_corners at 2.5% against 3%.
+
+## Reference copy off by its Early voltage
+
+The reference PMOS copy had its drain on nmir (0.22 V) while M3's sits at node A (0.42 V), and with an Early voltage near 23 V this put about 1% on every output.
+
+Fix: a PMOS level shift with its gate at vss sits between the copy and nmir, so the copy's drain is at 0.59 V. The copy now runs 0.6% under M3.
+
+## Core held low while the supply ramps
+
+With a 4.1 pF Miller capacitor, pg had to follow the 10 us supply ramp through the capacitor, and the OTA needed about 11 mV of offset to supply that current. The core current stayed 10 to 15% low until the ramp ended, and the slowest start-up case took 3.5 us.
+
+Fix: 2.5 pF, which still gives 66 degrees of phase margin at ff_hot. The slowest case is now 3.1 us (run S1).
+
+## A latched loop read as negative
+
+With the OTA's inputs swapped (the planted fault), the core latched with the OTA against a rail. The loop bench's operating point was that latched state, where the return ratio at low frequency was small (-7.7 dB) and positive, so the polarity figure read 1 and the fault passed loop_polarity.
+
+Fix: the loop counts as negative only when its return ratio at low frequency is positive and above one. A regulated core shows 49 to 50 dB there, and the latched one now reads 0.
