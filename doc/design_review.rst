@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
+The plan in the needlebias architecture was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -35,12 +35,12 @@ The plan was reviewed by reading, before any circuit was drawn, against the spec
    * - R5
      - The start-up budget does not close: nmir carries 30 to 60 pF, and a loop at 0.3 MHz needs 2.4 us to settle to 1%.
      - can block startup
-     - Loop crossover floor raised to 0.6 MHz. The start-up injects into nmir as well as pulling pg, and releases both on one sense.
+     - Loop crossover floor raised to 0.6 MHz (0.88 MHz at ss_cold). The start-up injects into nmir as well as pulling pg, and releases both on one sense.
      - startup bench at every corner
    * - R6
      - PMOS copies with drains at other voltages than M3 run 2 to 3% high with a 5 V Early voltage.
      - can block main_typical
-     - Every PMOS on pg is long enough for an Early voltage of 20 V or more.
+     - Every PMOS on pg is long enough for an Early voltage of 20 V or more, and a PMOS level shift holds the reference copy's drain near M3's.
      - main bench at tt
    * - R7
      - The output stack was budgeted at slow and cold, but the largest current (about 245 uA full scale) is at ff_hot.
@@ -50,7 +50,7 @@ The plan was reviewed by reading, before any circuit was drawn, against the spec
    * - R8
      - At ss_cold the 27 C trim code gives about 150 uA at code 31, so the compliance row would be judged well below the 175 uA it names.
      - row not tested as written
-     - The compliance bench uses the trim code nearest to 175 uA and prints the current it reached.
+     - The compliance bench uses the trim code nearest to 175 uA and prints the current it reached (171.4 uA at ss_cold, on the highest code).
      - comply bench
    * - R9
      - A model reading only the unit sigma, trim step and noise densities cannot follow the unit current, which moves 15 to 40% over the corners.
@@ -60,8 +60,8 @@ The plan was reviewed by reading, before any circuit was drawn, against the spec
    * - R10
      - The noise budget missed the units' shot-noise floor and the core's own noise mirrored by four.
      - stretch row missed about 2 times
-     - A low-pass on the reference PMOS gate, bypassed by the start-up, where it fits the start-up budget.
-     - noise bench (stretch)
+     - An 80 kOhm, 10 pF low-pass on the reference PMOS gate (ref_filter), pulled down by its own kick while the start-up is active. The low range at ff_hot still reads 10.7 pA/rtHz.
+     - noise bench (stretch), startup bench
    * - R11
      - Taking the start-up time as the first crossing of 99% misses the overshoot of the PMOS copies while pg is held low.
      - wrong figure

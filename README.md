@@ -5,8 +5,9 @@ needlebias is a trimmed constant-gm bias generator on IHP SG13G2 for the 1.2 V C
 ```
  vdd ──┬────────────┬───────────────┬──────────────────┬──────────────────┬─────────────┐
     startup      M3   M4 (pg)     replica PMOS       reference PMOS     tail PMOS     cas_bias ──► vcas
-   (pulls pg,    │    │              │                 │ 10 uA            │ 2 uA        (copy of the
-    charges nmir)│A   │B             ▼ diode ──► gmtest ▼ level shift      ▼ diode nt    unit current)
+   (pulls pg,    │    │              │                 │ pgf = pg         │ 2 uA        (copy of the
+   pgf, charges  │    │              │                 │ through filter   │             unit current)
+    nmir)        │A   │B             ▼ diode ──► gmtest ▼ level shift      ▼ diode nt
        └──► pg ◄─ OTA(+B, -A) ◄─ Cc + Rz (Miller, pg to B)     8 reference slices:
                  M1   M2 (4 units)                             unit cascode over unit diode,
                  │    │                                        slices 2..7 off when hi = 1
@@ -22,7 +23,7 @@ The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.
 
 The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the pin gmtest, so a tester can force ±1 uA there and compute gm from the voltage change. The production trim does exactly this at 27 C, and the gm, match and startup benches trim the same way.
 
-The reference branch takes a 10 uA copy from pg, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, whose current is a copy of the unit current and so follows the range.
+The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. The start-up pulls the filtered node down with its own kick, so the filter does not slow the start. The reference branch takes a 10 uA copy from it, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
 
 The start-up senses nb. While the core is off it pulls pg down through a 5 uA device and injects about 30 uA into nmir, and it lets go of both once nb passes about 0.3 V, leaving 0.6 uA.
 
@@ -37,15 +38,29 @@ The start-up senses nb. While the core is off it pulls pg down through a 5 uA de
 | trim_0 to trim_3 | input | core trim, gm rises with the code |
 | gmtest | test | the replica's diode drain, for the production trim |
 
-Inputs are CMOS levels of the same vdd. The pin gmtest is an addition to the plan's port list, made for the production trim (design review case P1). It is left open in the application.
+Inputs are CMOS levels of the same vdd. The pin gmtest is an addition to the port list of the needlebias architecture (section Ports), made for the production trim (design review case P1). It is left open in the application.
 
 ## Results
 
-Every figure below is schematic (no layout is drawn yet), from `signoff run signoff/needlebias.toml` as CI runs it (run S1: `.ci/run` on a clean clone of the commit that first landed these circuits). Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the model rows stand in signoff/pending.
+Every figure below is schematic, since no layout is drawn yet, and comes from run S2, `signoff run signoff/needlebias.toml` on commit 59f6e18, the same run that CI makes. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). Its verdict is SIGNOFF OPEN: every transistor row is met, and the model rows stand in signoff/pending. doc/datasheet.md has the figures behind each row and the main curves.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 97.31 to 101.35 | 97.85 to 101.94 | 96.63 to 100.40 | met, schematic |
+| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.24 | 0.29 | 0.19 | met, schematic |
+| output_match: sigma of out0 against out3, code 12, low range, 30 samples | 1.0% | 0.42% | | | met, schematic |
+| compliance: change from 0.3 to 1.0 V, code 31, high range | 2% | | 1.69% at 171.4 uA | | met, schematic |
+| startup: last exit from ±1% after vdd passes 1.08 V, slowest of four cases | 5 us | 3.27 | 2.85 | 3.68 | met, schematic |
+| loop_pm: phase margin of the core loop | 55 deg | 81.6 | 84.3 | 77.5 | met, schematic |
+| loop_polarity: the loop is negative | 1 | 1 | 1 | 1 | met, schematic |
+| quiescent: supply current at code 31, high range | 90 uA | 60.96 | | | met, schematic |
+| main_typical: worst error against (4 + code) x 1.25 uA x range | 5% | 1.24% | | | met, schematic |
+| main_corners: worst error against the output's own code-12 current | 3% | 0.10% | 0.07% | 1.48% | met, schematic |
+| model_curve, model_trim: model against the transistors | 1%, 1 code | | | | open, the model is not built yet |
+| noise (stretch): output noise at 1 MHz, 40 uA | 10 pA/rtHz | 8.43 | 7.18 | 10.69 | missed at ff_hot, schematic |
+| range_settle (stretch): settling after the range bit switches | 2 us | 1.85 | 1.90 | 1.87 | met, schematic |
 
-The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference and core blocks, simulated with them.
+The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference, startup and ref_filter blocks, simulated with them.
 
 ## Sign-off
 
@@ -71,15 +86,16 @@ make test
 
 Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib). ngspice, the IHP SG13G2 PDK under $PDK_ROOT and `signoff` come with the machine image. .ci/run checks for them and fails if one is missing.
 
-## Where the design differs from the plan
+## Where the design differs from the architecture
 
-| Item | Plan | Here | Reason |
+| Item | Architecture | Here | Reason |
 |---|---|---|---|
 | gmtest pin | not in the port list | replica drain brought out | a production trim needs gm at a pin (design review P1) |
 | Miller network | from the OTA's output to B | from pg to B | the same net in the top, but the loop probe between the OTA's output and pg then sees the whole loop |
 | reference copy | drain on nmir | drain on a PMOS level shift above nmir | holds the copy's VSD near M3's, which halves its Early-effect error |
 | slice cascodes | unit cascodes | twice the output cascode's width | they run at 20 to 60 mV of VDS, and the width takes back the VGS that DIBL and triode add there |
-| rule script for LU.b and wide-metal spacing | none (the kit's deck in the sign-off) | none | no layout is drawn yet |
+| mirror unit | 55 to 70 um² of gate | 8 / 5 um, 40 um² | a fixed-seed run gives a 1.49% unit sigma, inside the 1.5% budget, and the smaller gate load on nmir lets the range switch settle within 2 us |
+| vcas | a diode on a copy of the unit current | the same diode with an rppd in its source | spreads the unit VDS between the ranges (see above) |
 
 ## Files
 
