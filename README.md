@@ -23,7 +23,7 @@ The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.
 
 The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the pin gmtest, so a tester can force ±1 uA there and compute gm from the voltage change. The production trim does exactly this at 27 C, and the gm, match and startup benches trim the same way.
 
-The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. The start-up pulls the filtered node down with its own kick, so the filter does not slow the start. The reference branch takes a 10 uA copy from it, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
+The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. The start-up pulls the filtered node down with its own kick, because the 10 pF would otherwise take too long to follow pg through 80 kOhm. The reference branch takes a 10 uA copy from it, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
 
 The start-up senses nb. While the core is off it pulls pg down through a 5 uA device and injects about 30 uA into nmir, and it lets go of both once nb passes about 0.3 V, leaving 0.6 uA.
 
