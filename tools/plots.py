@@ -32,6 +32,13 @@ def caption(bench):
     return "signoff sim " + " ".join([CONFIG, bench, "--corner", "tt", *RUNS[bench]])
 
 
+def finish(figure, bench, name):
+    """Name the run under the plot and write it to doc/plots."""
+    figure.text(0.01, 0.01, caption(bench), fontsize=6)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(OUT / name, dpi=110)
+
+
 def plot_codes(folder):
     curves = dnl.curves(read_columns(folder / "dnl.txt"))
     codes = np.arange(dnl.CODES)
@@ -44,9 +51,7 @@ def plot_codes(folder):
     axis.set_title("Output current at tt, trim code 8 (dotted: nominal)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    figure.text(0.01, 0.01, caption("dnl"), fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "iout_vs_code.png", dpi=110)
+    finish(figure, "dnl", "iout_vs_code.png")
 
 
 def plot_loop(folder):
@@ -66,9 +71,7 @@ def plot_loop(folder):
     bottom.set_xlabel("frequency (Hz)")
     for axis in (top, bottom):
         axis.grid(alpha=0.3, which="both")
-    figure.text(0.01, 0.01, caption("loop"), fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "loop_tt.png", dpi=110)
+    finish(figure, "loop", "loop_tt.png")
 
 
 def plot_startup(folder):
@@ -85,9 +88,7 @@ def plot_startup(folder):
     axis.set_title("Start-up on a 10 us supply ramp at tt", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    figure.text(0.01, 0.01, caption("startup"), fontsize=6)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUT / "startup_tt.png", dpi=110)
+    finish(figure, "startup", "startup_tt.png")
 
 
 def main():
