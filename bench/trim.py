@@ -6,11 +6,11 @@ import re
 import runner
 from measure import MeasureError, read_columns
 
-# The tester sees G = gm + gds_n + gds_p at the replica's drain, not gm. K_REPLICA is
-# (gds_n + gds_p) / gm of the replica (W 1.92 um, L 1 um) in the whole circuit at tt,
-# 27 C and trim code 8, from an ngspice operating point (gds_n 3.74 uS, gds_p 0.31 uS,
-# gm 99.94 uS at 9.97 uA).
-K_REPLICA = 0.0405
+# The tester sees G = 2 uA / dV at the replica's drain, which is gm plus the drain
+# conductances of the replica's two devices. K_REPLICA is G/gm - 1 of the replica (W 3.7 um,
+# L 2 um) in the whole circuit at 27 C and the corner's own code: 0.0307 at tt, 0.0306 at
+# ss_cold and 0.0312 at ff_hot, from the gm bench's search and its gm at 27 C.
+K_REPLICA = 0.0308
 GM_TARGET = 100e-6
 FORCE = 1e-6
 CODES = 16
