@@ -2,24 +2,30 @@
 .subckt ota vdd vss inp inn out pg cm
 
 * tail bias
-* 2 uA, one fifth of the 8/2 pg device at the same L
-xm_tail_copy nt pg vdd vdd sg13_lv_pmos w=1.6u l=2u ng=1
-* gm/ID near 25 at 2.2 uA, so the tail saturates near 0.12 V
+* The tail diode is fed by a long PMOS with its gate at vss rather than by a copy on pg, so the
+* tail stays bounded (1.3 to 2.7 uA over the corners) when pg is pulled low. A degenerated load
+* cannot carry the tail of a copy on pg there, and the OTA would then pull pg further down.
+* An rppd feed bounds the tail as well, but together with the rppd load it left ngspice
+* unable to find the operating point at ff_hot.
+xm_tail_source nt vss vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1
+* gm/ID near 25 at 1.9 uA, so the tail saturates near 0.12 V
 xm_tail_diode nt nt vss vss sg13_lv_nmos w=8u l=1u ng=1
-* 1:1 with its diode
 xm_tail tail nt vss vss sg13_lv_nmos w=8u l=1u ng=1
 
 * input pair
-* 1 uA each in weak inversion (33 uS), so VGS sits about 0.2 V below the core's drains
+* 1 uA each in weak inversion (28 uS), so VGS sits about 0.2 V below the core's drains
 xm_inp mirror inp tail vss sg13_lv_nmos w=10u l=1u ng=1
 xm_inn out inn tail vss sg13_lv_nmos w=10u l=1u ng=1
 
 * load
-* L 4 um for gain and low noise. W/L is twice the tail copy's, so one load device can carry
-* the whole tail when pg is pulled low. With a weaker load the OTA latched at pg = 0.3 V
-* (ff, 85 C) with both pair devices in triode.
-xm_load_diode mirror mirror vdd vdd sg13_lv_pmos w=6.4u l=4u ng=1
-xm_load out mirror vdd vdd sg13_lv_pmos w=6.4u l=4u ng=1
+* 6.4 / 4 um, the area that holds its random offset. Each device has 103 kOhm of rppd in its
+* source, which cuts its gm from 14 to about 6 uS and with it the load's noise against the pair's.
+* The drop also puts the diode side one M3 VSG below vdd, where pg sits, so both load drains see
+* the same VSD and the systematic offset is under 1 mV at tt.
+xm_load_diode mirror mirror source_diode vdd sg13_lv_pmos w=6.4u l=4u ng=1
+xm_load out mirror source_out vdd sg13_lv_pmos w=6.4u l=4u ng=1
+xr_load_diode vdd source_diode vss rppd w=0.5u l=100u b=1
+xr_load vdd source_out vss rppd w=0.5u l=100u b=1
 
 * compensation
 * Rz and Cc hang on the pg port rather than on out. Both are the same net in the top, but a
@@ -27,7 +33,13 @@ xm_load out mirror vdd vdd sg13_lv_pmos w=6.4u l=4u ng=1
 * 62 kOhm, well above 1/gm4 (13 kOhm), because the path through A adds gm3/gm1 to the zero
 * and the zero must stay in the left half-plane at every corner
 xr_null pg zero vss rppd w=0.5u l=120u b=0
-* 2.5 pF, crossover 1.7 MHz at tt. A larger Cc slows the supply ramp, because the pair must
-* carry Cc times the ramp rate while pg follows vdd, and that offset pulls the core current low.
+* 2.5 pF, crossover near 1.3 MHz at tt
 xc_miller cm zero cap_cmim w=40.5u l=40.5u
+
+* ramp balance
+* While the supply ramps, pg follows it and Cc pours C dV/dt (33 nA on a 100 us ramp) into B
+* alone, so M2 carries more than M1 and the core runs 0.5 % low until the ramp ends. An equal
+* network from pg to A pours the same current into M1, and the two branches stay balanced.
+xr_balance pg zero_balance vss rppd w=0.5u l=120u b=0
+xc_balance inn zero_balance cap_cmim w=40.5u l=40.5u
 .ends ota

@@ -1,9 +1,9 @@
 core loop return ratio with a Tian probe between the OTA output and pg
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
-.param supply=1.2
+.param supply=1.2 trim=8
 .options method=gear reltol=1e-4
 
 .include ../../circuit/core.spice
@@ -11,17 +11,23 @@ core loop return ratio with a Tian probe between the OTA output and pg
 .include ../../circuit/startup.spice
 .include ../../circuit/replica.spice
 
-* supply and trim code 8
+* trim bits
+.param bit3={floor(trim/8)}
+.param bit2={floor(trim/4) - 2*floor(trim/8)}
+.param bit1={floor(trim/2) - 2*floor(trim/4)}
+.param bit0={trim - 2*floor(trim/2)}
+
+* supply and trim
 vdd vdd 0 {supply}
-vtrim0 trim_0 0 0
-vtrim1 trim_1 0 0
-vtrim2 trim_2 0 0
-vtrim3 trim_3 0 {supply}
+vtrim0 trim_0 0 {bit0*supply}
+vtrim1 trim_1 0 {bit1*supply}
+vtrim2 trim_2 0 {bit2*supply}
+vtrim3 trim_3 0 {bit3*supply}
 
 * loop, broken at the OTA output
 xcore vdd 0 pg nb b trim_0 trim_1 trim_2 trim_3 core
 xota vdd 0 b nb drive pg b ota
-xstartup vdd 0 nb pg nmir startup
+xstartup vdd 0 nb pg nmir release startup
 xreplica vdd 0 pg gmtest replica
 vprobe drive pg dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
@@ -38,6 +44,9 @@ xwire_b b 0 cparasitic c=10f
 xwire_nmir nmir 0 cparasitic c=150f
 
 .control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 op
 print v(nb) v(b) v(pg)
@@ -57,14 +66,27 @@ let d = ac2.i(vprobe)
 let t = -1/(1 - 1/(2*(b*c - a*d) + a + d))
 let tdb = db(t)
 let tphase = 180/pi*cph(t)
+
+* polarity first, since a latched loop has no crossover to measure
+* negative only with a positive return ratio above one at low frequency
+let dc_gain_db = tdb[0]
+let negative = (real(t[0]) gt 0) and (dc_gain_db gt 0)
+print dc_gain_db negative
+
 meas ac ugf when tdb=0
 meas ac phase_ugf find tphase when tdb=0
 let pm_deg = 180 + phase_ugf
 let ugf_mhz = ugf/1e6
-let dc_gain_db = tdb[0]
-let negative = real(t[0]) gt 0
-meas ac tdb_180 find tdb when tphase=-180
-let gain_margin_db = -tdb_180
-print pm_deg ugf_mhz dc_gain_db gain_margin_db negative
+print pm_deg ugf_mhz
+
+* gain margin, where the phase reaches -180 degrees below 1 GHz
+let crossed = vecmax(tphase lt -180)
+if crossed > 0
+  meas ac tdb_180 find tdb when tphase=-180
+  let gain_margin_db = -tdb_180
+  print gain_margin_db
+else
+  echo "the phase stays above -180 degrees up to 1 GHz"
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 replica gm over the 16 trim codes at 27 C, then one code at 0 and 85 C
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .param supply=1.2 bit0=0 bit1=0 bit2=0 bit3=0
 .options method=gear reltol=1e-4
@@ -21,7 +21,7 @@ vtrim3 trim_3 0 {bit3*supply}
 * loop
 xcore vdd 0 pg nb b trim_0 trim_1 trim_2 trim_3 core
 xota vdd 0 b nb pg pg b ota
-xstartup vdd 0 nb pg nmir startup
+xstartup vdd 0 nb pg nmir release startup
 xreplica vdd 0 pg gmtest replica
 
 * stand-in for the reference
@@ -29,6 +29,9 @@ xref_copy nmir pg vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 xref_diode nmir nmir 0 0 sg13_lv_nmos w=40u l=4u ng=1
 
 .control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 
 * the code held at 0 and 85 C, 8 at tt

@@ -1,9 +1,9 @@
 * needlebias noise contributions at 1 MHz, 40 uA on out0, tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
-.param vdd=1.2
+.param supply=1.2
 
 .include ../../circuit/core.spice
 .include ../../circuit/ota.spice
@@ -16,13 +16,13 @@
 .include ../../circuit/ref_filter.spice
 .include ../../circuit/needlebias.spice
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {supply}
 
 * low range code 28 first, then the high range at code 4
 vsel sel 0 dc 0
-bsel_low low_src 0 v = {vdd} * (1 - v(sel))
-bsel_high high_src 0 v = {vdd} * v(sel)
-vhigh always 0 dc {vdd}
+bsel_low low_src 0 v = {supply} * (1 - v(sel))
+bsel_high high_src 0 v = {supply} * v(sel)
+vhigh always 0 dc {supply}
 rcode0_0 0 code0_0 1k noisy=0
 rcode0_1 0 code0_1 1k noisy=0
 rcode0_2 always code0_2 1k noisy=0
@@ -67,16 +67,23 @@ xdut vdd 0 out0 out1 out2 out3
 + hi trim_0 trim_1 trim_2 trim_3 gmtest needlebias
 
 .control
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 set sqrnoise
 
 * Every generator's share of v(out0)^2 in V^2/Hz. Divide by 1e4 for A^2/Hz in out0.
 noise v(out0, out0_src) vout0 lin 1 1meg 1meg 1
-setplot noise1
-print all
+set low_plot = $curplot
 alter vsel dc = 1
 noise v(out0, out0_src) vout0 lin 1 1meg 1meg 1
-setplot noise3
+set high_plot = $curplot
+
+* each noise run opens one plot, so name them rather than count them
+setplot $low_plot
+print all
+setplot $high_plot
 print all
 .endc
 .end

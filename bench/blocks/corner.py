@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Run one block bench at a corner of the specification, with parameters set from the command line."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+LIMITS = ROOT / "signoff" / "needlebias.limits.toml"
+SECTIONS = {"cornerMOSlv.lib": ("mos_", "process"), "cornerRES.lib": ("res_", "res"),
+            "cornerCAP.lib": ("cap_", "cap")}
+
+
+def corners():
+    with open(LIMITS, "rb") as limits:
+        table = tomllib.load(limits)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def rewrite(text, deck_folder, corner, settings):
+    """The deck at `corner`, with its includes made absolute and each `settings` name replaced on its .param line."""
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 3:
+            library = Path(words[1]).name
+            if library in SECTIONS:
+                prefix, key = SECTIONS[library]
+                suffix = "_mismatch" if words[2].endswith("_mismatch") else ""
+                line = f".lib {words[1]} {prefix}{corner.get(key, 'typ' if key != 'process' else 'tt')}{suffix}"
+        elif keyword == ".include" and not words[1].startswith(("/", "$")):
+            line = f".include {(deck_folder / words[1]).resolve()}"
+        elif keyword == ".temp":
+            line = f".temp {corner['temp']:g}"
+        elif keyword == ".param":
+            values = dict(settings, supply=settings.get("supply", f"{corner['vdd']:g}"))
+            for name, value in values.items():
+                line, count = re.subn(rf"(?i)(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|\S+)", f"{name}={value}", line)
+                if count:
+                    found.add(name)
+        lines.append(line)
+    missing = set(settings) - found
+    if missing:
+        raise SystemExit(f"no .param line sets {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "blocks")
+    options = parser.parse_args()
+
+    table = corners()
+    if options.corner not in table:
+        raise SystemExit(f"unknown corner {options.corner}, choose from {', '.join(table)}")
+    settings = dict(item.split("=", 1) for item in options.set)
+    deck = options.deck.resolve()
+    text = rewrite(deck.read_text(), deck.parent, table[options.corner], settings)
+
+    suffix = "".join(f"_{name}{value}" for name, value in settings.items())
+    folder = options.out / f"{deck.stem}_{options.corner}{suffix}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck.name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    print(log)
+    failed = re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log)
+    return 1 if done.returncode or failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
