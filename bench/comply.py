@@ -2,6 +2,7 @@
 """Compliance of out0 at the trim code nearest 175 uA, from the sweep of bench/comply.sp."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -35,9 +36,19 @@ def compliance(voltage, current):
     return 100 * (np.max(current) - np.min(current)) / top, top
 
 
+def check_log(text):
+    """Raise when the sweep's operating point needed the transient fallback."""
+    if "Transient op started" in text:
+        raise MeasureError("the sweep needed the transient fallback for its operating point")
+    if not re.search(r"(?m)^\s*Doing analysis at TEMP", text):
+        raise MeasureError("the log shows no analysis")
+
+
 def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        found = curves(read_columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / "comply.txt"))
+        check_log((folder / "run.log").read_text(errors="replace"))
+        found = curves(read_columns(folder / "comply.txt"))
         at_point = {code: float(np.interp(POINT, *found[code])) for code in found}
         code = min(at_point, key=lambda one: (abs(at_point[one] - TARGET), one))
         change, top = compliance(*found[code])

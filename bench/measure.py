@@ -55,6 +55,46 @@ def settle_time(time, signal, start=0.0, band=0.01, final=None):
     return max(exit_time - start, 0.0)
 
 
+def window_mean(time, signal, start, stop):
+    """Time average of `signal` from `start` to `stop`, by the trapezoid rule.
+
+    ngspice crowds its points around every edge, so a plain mean of the samples
+    would weight the edges far more than the flat parts between them."""
+    time = _finite_array(time, "time")
+    signal = _finite_array(signal, "signal", time.size)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"the record has too few points from {start:g} to {stop:g} s")
+    knots = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(knots, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(knots)) / 2 / (stop - start))
+
+
+def period_mean(time, signal, period, points=100):
+    """Running mean of `signal` over one whole period, centred, on a uniform grid.
+
+    Returns (grid, mean). A ripple of that period averages out, and a step is
+    smeared by half a period either way. The grid covers the record less half a
+    period at each end."""
+    time = _finite_array(time, "time")
+    signal = _finite_array(signal, "signal", time.size)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if not (math.isfinite(period) and period > 0) or time[-1] - time[0] < 2 * period:
+        raise MeasureError("the record must span at least two periods")
+    step = period / points
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    values = np.interp(grid, time, signal)
+    # trapezoid integral, then the difference over one period
+    integral = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) * step / 2)])
+    mean = (integral[points:] - integral[:-points]) / period
+    return grid[:-points] + period / 2, mean
+
+
 def crossing_time(time, signal, level):
     """First time at which `signal` rises through `level`, interpolated."""
     time = _finite_array(time, "time")

@@ -14,6 +14,16 @@ TRIM_BITS = 4
 INPUT_OHM = 1e3
 OUTPUT_OHM = 100
 OUTPUT_VOLT = 0.6
+CML_LOAD = ROOT / "bench" / "cml_load.spice"
+# The driver's common mode sits 0.225 V under the loads' supply and inp swings 75 mV either
+# way of it. This keeps the tail inside 0.3 to 1.0 V at every corner and current.
+CML_DROP = 0.225
+CML_SWING = 0.15
+# 4 MHz data keeps a 64 us transient near a minute. Averages must span whole periods.
+DATA_PERIOD = 250e-9
+DATA_EDGE = 1e-9
+OUTPUT_LOW = 0.3
+OUTPUT_HIGH = 1.0
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|too (few|many) parameters")
 
@@ -71,6 +81,30 @@ def static_drive(levels, vdd, driven=()):
         lines.append(f"r{pin} {pin}_src {pin} {INPUT_OHM:g}")
     for output in range(OUTPUTS):
         lines += [f"vout{output} out{output}_src 0 dc {OUTPUT_VOLT}", f"rout{output} out{output}_src out{output} {OUTPUT_OHM:g}"]
+    return lines
+
+
+def tied_inputs(levels):
+    """Every input tied to vdd or ground through 1 kOhm, so the high ones follow the supply."""
+    return [f"r{pin} {'vdd' if levels.get(pin, 0) else '0'} {pin} {INPUT_OHM:g}" for pin in pins()]
+
+
+def cml_loads(supply="vdd"):
+    """A CML pair from `supply` on each output, read through vout<k> from out<k> to the pair's tail.
+
+    inn of every pair sits at the common mode and inp carries the data, both behind 1 kOhm.
+    i(vout<k>) is negative while out<k> sinks current, as with the held outputs."""
+    half = CML_SWING / 2
+    width = DATA_PERIOD / 2 - DATA_EDGE
+    lines = [f".include {CML_LOAD}",
+             f"vcml_cm {supply} cml_cm dc {CML_DROP:g}",
+             f"vcml_data cml_data cml_cm pulse({-half:g} {half:g} {DATA_PERIOD / 4:g} {DATA_EDGE:g} {DATA_EDGE:g} "
+             f"{width:g} {DATA_PERIOD:g})"]
+    for output in range(OUTPUTS):
+        lines += [f"rcml_inp{output} cml_data cml_inp{output} {INPUT_OHM:g}",
+                  f"rcml_inn{output} cml_cm cml_inn{output} {INPUT_OHM:g}",
+                  f"xload{output} {supply} 0 tail{output} cml_inp{output} cml_inn{output} cml_load",
+                  f"vout{output} out{output} tail{output} dc 0"]
     return lines
 
 

@@ -3,6 +3,7 @@ import pytest
 
 import gmid
 import main as main_bench
+import runner
 import size
 import startup
 from conftest import CASES
@@ -19,13 +20,17 @@ def test_size_from_gm_id_and_from_width():
     assert fixed["gm_id"] == pytest.approx(20)
 
 
-def startup_columns(final_currents, tau=1e-6):
-    time = np.linspace(0, 30e-6, 3001)
+def startup_columns(final_currents, tau=1e-6, ripple=0.0):
+    """Supply on a 10 us ramp and currents that rise from 9 us with time constant tau.
+
+    `ripple` adds a square wave of the data period, as the loads' edges do."""
+    time = np.linspace(0, 30e-6, 6001)
     supply = np.minimum(time / 10e-6, 1) * 1.2
     columns = [time, supply]
+    wave = np.where((time % runner.DATA_PERIOD) < runner.DATA_PERIOD / 2, 1.0, -1.0)
     for final in final_currents:
         on = np.clip(time - 9e-6, 0, None)
-        columns.append(-final * (1 - np.exp(-on / tau)))
+        columns.append(-final * (1 - np.exp(-on / tau)) * (1 + ripple * wave))
     return np.column_stack(columns)
 
 
@@ -33,6 +38,12 @@ def test_startup_settling_known_answer():
     # supply reaches 1.08 V at 9 us, where each output starts, so 1% takes tau ln(100)
     columns = startup_columns([5e-6] * 4)
     assert startup.settling(columns, 5e-6) == pytest.approx(4.605e-6, rel=0.01)
+
+
+def test_startup_settling_ignores_the_loads_edges():
+    # a 5% ripple at the data period would read as never settled without the period average
+    columns = startup_columns([5e-6] * 4, ripple=0.05)
+    assert startup.settling(columns, 5e-6) == pytest.approx(4.605e-6, rel=0.02)
 
 
 def test_startup_slowest_output_both_orders():
@@ -54,25 +65,57 @@ def test_startup_supply_never_good_fails():
         startup.settling(columns, 5e-6)
 
 
-def main_columns(scale=None):
-    time = np.arange(0, 64e-6, 0.05e-6)
+def test_startup_missing_column_fails():
+    with pytest.raises(MeasureError):
+        startup.settling(startup_columns([5e-6] * 4)[:, :5], 5e-6)
+
+
+def test_startup_ramp_option():
+    assert startup.arguments([]) == pytest.approx(10e-6)
+    assert startup.arguments(["--ramp", "1"]) == pytest.approx(1e-6)
+    assert startup.arguments(["--ramp", "100"]) == pytest.approx(100e-6)
+    for bad in (["--ramp", "0"], ["--ramp", "fast"]):
+        with pytest.raises(SystemExit):
+            startup.arguments(bad)
+
+
+def test_startup_deck_follows_the_ramp():
+    corner = type("Corner", (), {"vdd": 1.2, "header": "h.spice", "netlist": "n.spice"})()
+    lines = startup.deck(corner, 0, 31, 8, "x", ramp=1e-6)
+    assert "vsupply vdd 0 pwl(0 0 1e-06 1.2)" in lines
+    assert any(line.startswith("tran ") and line.split()[2] == "2.1e-05" for line in lines)
+
+
+def main_columns(scale=None, voltage=0.6, ripple=0.0):
+    """Currents at each state's nominal, with a ripple of the data period on top."""
+    time = np.linspace(0, 64e-6, 6401)
+    wave = np.sin(2 * np.pi * time / runner.DATA_PERIOD)
     columns = [time]
     for output in range(4):
         current = np.zeros_like(time)
-        for hi, code, start in main_bench.STATES:
+        # the sample at a state's last instant belongs to that state
+        for hi, code, start in reversed(main_bench.STATES):
             factor = (scale or {}).get((output, hi, code), 1.0)
-            current[(time >= start) & (time < start + main_bench.HOLD)] = -main_bench.nominal(hi, code) * factor
-        columns.append(current)
+            end = start + main_bench.HOLD + 1e-12
+            current[(time >= start) & (time <= end)] = -main_bench.nominal(hi, code) * factor
+        columns.append(current * (1 + ripple * wave))
+    columns += [np.full_like(time, voltage)] * 4
     return np.column_stack(columns)
 
 
 def test_main_errors_known_answer():
-    currents = main_bench.state_currents(main_columns({(2, 1, 31): 1.02}))
-    assert currents[(0, 0, 12)] == pytest.approx(20e-6)
-    assert currents[(2, 1, 31)] == pytest.approx(175e-6 * 1.02)
+    currents = main_bench.state_currents(main_columns({(2, 1, 31): 1.02}, ripple=0.1))
+    assert currents[(0, 0, 12)] == pytest.approx(20e-6, rel=1e-4)
+    assert currents[(2, 1, 31)] == pytest.approx(175e-6 * 1.02, rel=1e-4)
     absolute, ratio = main_bench.errors(currents)
-    assert absolute == pytest.approx(2.0)
-    assert ratio == pytest.approx(2.0)
+    assert absolute == pytest.approx(2.0, abs=0.02)
+    assert ratio == pytest.approx(2.0, abs=0.02)
+
+
+def test_main_error_sign_both_orders():
+    low = main_bench.errors(main_bench.state_currents(main_columns({(3, 0, 0): 0.96, (1, 1, 12): 1.01})))
+    high = main_bench.errors(main_bench.state_currents(main_columns({(3, 0, 0): 1.01, (1, 1, 12): 0.96})))
+    assert low[0] == pytest.approx(4.0) and high[0] == pytest.approx(4.0)
 
 
 def test_main_ratio_uses_own_reference():
@@ -85,4 +128,18 @@ def test_main_ratio_uses_own_reference():
 
 def test_main_short_record_fails():
     with pytest.raises(MeasureError):
-        main_bench.state_currents(main_columns()[:500])
+        main_bench.state_currents(main_columns()[:5000])
+    with pytest.raises(MeasureError):
+        main_bench.state_currents(main_columns()[:, :5])
+
+
+def test_main_output_span():
+    assert main_bench.output_span(main_columns(voltage=0.55)) == (pytest.approx(0.55), pytest.approx(0.55))
+    for voltage in (0.25, 1.05):
+        with pytest.raises(MeasureError):
+            main_bench.output_span(main_columns(voltage=voltage))
+
+
+def test_main_code_sources_follow_the_states():
+    line = main_bench.step_source("vbit2", "bit2", [(16e-6, 0), (24e-6, 1), (32e-6, 1), (40e-6, 0)], 1.2)
+    assert line == "vbit2 bit2 0 pwl(0 0 2.4e-05 0 2.4001e-05 1.2 4e-05 1.2 4.0001e-05 0)"

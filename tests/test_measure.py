@@ -214,3 +214,70 @@ def test_read_columns(tmp_path):
         measure.read_columns(path)
     with pytest.raises(MeasureError):
         measure.read_columns(CASES / "gmid_linear.csv", 7)
+
+
+# averages over time
+
+def test_window_mean_weights_by_time():
+    # crowded points on a short spike must not outweigh the flat part
+    time = np.concatenate([np.linspace(0, 1e-6, 11), np.linspace(1.0001e-6, 1.0009e-6, 50), [1.001e-6, 2e-6]])
+    signal = np.where((time > 1e-6) & (time < 1.001e-6), 5.0, 1.0)
+    assert measure.window_mean(time, signal, 0, 2e-6) == pytest.approx(1.0, abs=0.003)
+    assert np.mean(signal) > 3
+
+
+def test_window_mean_known_answer():
+    time = np.linspace(0, 4e-6, 401)
+    ramp = time * 1e6
+    assert measure.window_mean(time, ramp, 1e-6, 3e-6) == pytest.approx(2.0)
+    # the window's ends lie between samples
+    assert measure.window_mean(time, ramp, 1.005e-6, 2.005e-6) == pytest.approx(1.505)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-6, 1e-6), (1e-6, 5e-6), (2e-6, 1e-6), (1.0001e-6, 1.0002e-6)])
+def test_window_mean_bad_window_fails(start, stop):
+    time = np.linspace(0, 4e-6, 41)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, np.ones(41), start, stop)
+
+
+def test_window_mean_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.window_mean([0, 2, 1], [1, 1, 1], 0, 1)
+    with pytest.raises(MeasureError):
+        measure.window_mean([0, 1, 2], [1, np.nan, 1], 0, 2)
+
+
+def square_wave(time, period, low=-1.0, high=1.0):
+    return np.where((time % period) < period / 2, high, low)
+
+
+def test_period_mean_removes_the_ripple():
+    period = 250e-9
+    time = np.linspace(0, 10e-6, 20001)
+    signal = 3.0 + square_wave(time, period)
+    grid, mean = measure.period_mean(time, signal, period)
+    assert np.allclose(mean, 3.0, atol=0.02)
+    assert grid[0] == pytest.approx(period / 2)
+    assert grid[-1] == pytest.approx(10e-6 - period / 2, abs=period / 100)
+
+
+def test_period_mean_keeps_a_step_within_half_a_period():
+    period = 250e-9
+    time = np.linspace(0, 10e-6, 20001)
+    signal = np.where(time >= 5e-6, 2.0, 1.0) + 0.5 * square_wave(time, period)
+    grid, mean = measure.period_mean(time, signal, period)
+    assert np.allclose(mean[grid <= 5e-6 - period / 2], 1.0, atol=0.01)
+    assert np.allclose(mean[grid >= 5e-6 + period / 2], 2.0, atol=0.01)
+    # the ramp through the step is centred on it
+    assert np.interp(5e-6, grid, mean) == pytest.approx(1.5, abs=0.02)
+
+
+def test_period_mean_short_or_garbled_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, np.ones(101), 0.6e-6)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, np.ones(101), 0)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time[::-1], np.ones(101), 0.1e-6)
