@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/needlebias.toml
 
-.PHONY: all netlists gmid sizes main pytest signoff test plots crossings clean
+.PHONY: all netlists gds layout-plot gmid sizes main pytest signoff test plots crossings trim-spread ramps clean
 
 all: netlists
 
@@ -11,6 +11,13 @@ netlists: circuit/mirror_array.spice
 circuit/mirror_array.spice: tools/mirror_array.py
 	$(PYTHON) tools/mirror_array.py --out $@
 
+# drawn array, remade on every run
+gds:
+	$(PYTHON) layout/mirror_array.py --out build/gds/mirror_array.gds
+
+layout-plot: gds
+	$(PYTHON) layout/plot.py build/gds/mirror_array.gds --out doc/plots/mirror_array_layout.png
+
 gmid:
 	$(PYTHON) tools/gmid.py
 
@@ -18,23 +25,33 @@ sizes: gmid
 	$(PYTHON) tools/size.py
 
 # whole circuit at tt, printing the output currents
-main: netlists
+main: netlists gds
 	signoff sim $(CONFIG) main --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	signoff run $(CONFIG)
+	signoff run signoff/mirror_array.toml
 
 test: pytest signoff
 
-plots: netlists
+plots: netlists gds
 	$(PYTHON) tools/plots.py
 
+# the production trim on 30 mismatch samples at ss_cold and ff_hot, outside CI
+trim-spread: netlists gds
+	signoff run records/needlebias_trim_spread.toml --out build/runs/trim/latest -j 2
+	$(PYTHON) tools/trim_spread.py build/runs/trim/latest
+
 # whole-circuit benches at the crossings of the specification's ranges, outside CI
-crossings: netlists
+crossings: netlists gds
 	signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/latest -j 2
+
+# start-up on a 100 us supply ramp at tt, ss_cold and ff_hot, outside CI
+ramps: netlists gds
+	signoff run crossings/needlebias_ramps.toml --out build/runs/ramps/latest -j 2
 
 clean:
 	rm -rf build spec

@@ -27,10 +27,10 @@ xsink2 vdd vss vcas out2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 code2_0 code2_1 code2_2 c
 xsink3 vdd vss vcas out3 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 code3_0 code3_1 code3_2 code3_3 code3_4 sink
 
 * estimated wire loads
+* nmir has none here, because it runs inside the drawn array, whose extraction carries it
 xwire_pg pg vss cparasitic c=20f
 xwire_pgf pgf vss cparasitic c=10f
 xwire_nb nb vss cparasitic c=10f
 xwire_b b vss cparasitic c=10f
-xwire_nmir nmir vss cparasitic c=150f
 xwire_vcas vcas vss cparasitic c=150f
 .ends needlebias
