@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dnl import print_worst
 from measure import MeasureError, dnl, read_columns
 
 OUTPUTS = 4
@@ -67,9 +68,7 @@ def main():
     for range_bit, currents in found.items():
         unit = currents[:, 1:].sum() / (OUTPUTS * (sum(GROUP_UNITS) - GROUP_UNITS[0]))
         print(f"unit_{'hi' if range_bit else 'lo'}_ua = {unit * 1e6:.4f}")
-    for (output, range_bit), value in sorted(worst.items()):
-        print(f"dnl_out{output}_{'hi' if range_bit else 'lo'}_lsb = {value:.4f}")
-    print(f"dnl_lsb = {max(worst.values()):.4f}")
+    print_worst(worst)
     return 0
 
 

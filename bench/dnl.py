@@ -77,6 +77,13 @@ def worst_by_curve(found):
     return {key: float(np.max(np.abs(dnl(curve)))) for key, curve in found.items()}
 
 
+def print_worst(worst):
+    """The worst |DNL| of every (output, range) curve, then of them all."""
+    for (output, range_bit), value in sorted(worst.items()):
+        print(f"dnl_out{output}_{'hi' if range_bit else 'lo'}_lsb = {value:.4f}")
+    print(f"dnl_lsb = {max(worst.values()):.4f}")
+
+
 def main():
     try:
         corner = runner.Corner()
@@ -85,9 +92,7 @@ def main():
     except (runner.SimulationError, MeasureError, OSError) as error:
         return runner.fail(str(error))
     print(f"trim_code = {trim_code}")
-    for (output, range_bit), value in sorted(worst.items()):
-        print(f"dnl_out{output}_{'hi' if range_bit else 'lo'}_lsb = {value:.4f}")
-    print(f"dnl_lsb = {max(worst.values()):.4f}")
+    print_worst(worst)
     return 0
 
 

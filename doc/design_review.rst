@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in the needlebias architecture was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
+The plan in the needlebias architecture was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. A review of the first whole circuit (commit cc04761), made with simulations of its own benches at the three sign-off corners, added the cases D1 to D8. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
    * - R5
      - The start-up budget does not close: nmir carries 30 to 60 pF, and a loop at 0.3 MHz needs 2.4 us to settle to 1%.
      - can block startup
-     - Loop crossover floor raised to 0.6 MHz (0.88 MHz at ss_cold). The start-up injects into nmir as well as pulling pg, and releases both on one sense.
+     - Loop crossover floor raised to 0.6 MHz. The start-up injects into nmir as well as pulling pg, and releases both on one sense. Since the ramp balance of case D1 the crossover is 0.53 MHz at ss_cold, under that floor, and start-up still holds with margin there.
      - startup bench at every corner
    * - R6
      - PMOS copies with drains at other voltages than M3 run 2 to 3% high with a 5 V Early voltage.
@@ -76,7 +76,7 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - The specification asks for an own script measuring LU.b and the wide-metal spacing beside the kit's deck.
      - minor
      - No change. The sign-off command runs the kit's DRC deck, and the project writes no second check of it. The array script will meet both rules by construction.
-     - DRC of the drawn array (not built yet)
+     - DRC of the drawn array in signoff/mirror_array.toml
    * - P1
      - A tester sees only pins, and the output current depends on both R and the NMOS current factor. Two dies trimmed to the same current can differ in gm by about 10%, so a trim that reads the replica inside the simulator is not a production procedure.
      - can block gm_trimmed on silicon
@@ -87,3 +87,43 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - can block startup
      - The startup bench runs hi = 0 and hi = 1 at codes 0 and 31, each with the corner's own 27 C trim code, and reports the slowest. vcas charging is part of the start-up budget.
      - startup bench at every corner
+   * - D1
+     - With a 1 us supply ramp to 1.08 V at ss_cold the slowest output settles 5.18 us after vdd passes 1.08 V (5.33 us on a 0.5 us ramp). The start-up releases when nb passes 0.3 V, while pg is still moving, and the rest of the ramp lifts pgf through the 10 pF to 0.62 V against 0.45 V, which then relaxes through 80 kOhm.
+     - blocks startup on fast ramps
+     - An NMOS bypass from pg to pgf, closed while the start-up is active and let down slowly after release, so pgf follows pg until the loop has settled. On a 100 us ramp the Miller current into B held the core 0.5% low until the ramp ended, so an equal network from pg to A balances the branches.
+     - startup (10 us ramp, worst 3.12 us) and the project's row startup_fast_ramp (1 us ramp, worst 3.12 us) at every corner, run S3. The 100 us ramp runs in crossings/needlebias_ramps.toml outside CI: run R1 meets it at tt and ss_cold and misses at ff_hot (7.14 us, low range, code 0), which stays open in signoff/pending.
+   * - D2
+     - main, loop, dnl, iq, noise and rangesw held trim code 8 at every corner, while a tester ships each corner at its own 27 C code. At ff_hot the range switch then settles in 2.04 us, not 1.87, and the noise row was read at 58.6 uA and 30.8 uA instead of 40 uA.
+     - benches judge the wrong part
+     - Every bench whose figure follows the core current runs the production trim search of bench/trim.py first (per mismatch sample in dnl and match) and prints its code. The noise bench reads the code nearest 40 uA in each range on the trimmed part and prints that current. The loop bench also runs trim codes 0 and 15 and reports the worst.
+     - every bench prints trim_code (8, 12 and 3 in run S3); the range switch at ff_hot now reads 2.04 us and stays in signoff/pending as a stretch miss; tests/test_bench_figures.py
+   * - D3
+     - In 30 fixed-seed samples, 6 dies at ss_cold trim to code 15 (2 needing more) and 3 at ff_hot to code 0 (1 needing less). The conductance spreads with a sigma of about 3% before trim, mostly from the M1 to M2 threshold mismatch across 92 mV of I x R. The target G/gm of 1.0405 was also 0.4% high.
+     - can block gm_trimmed on silicon
+     - M1, M2 and the replica NMOS at 3.7 / 2 um (four times the area), trim segments of 218 Ohm, the range recentred between the ss_cold and ff_hot codes, and a target G/gm of 1.0308. The OTA's offset moves gm by only 0.04% per mV, and the new load cut its systematic part from 4.2 to 0.7 mV.
+     - runs T1 and T2 (doc/trim_spread.md): no die of 30 at an end of the range at ss_cold or ff_hot; tests/test_trim_spread.py
+   * - D4
+     - output_match compared out0 with out3 only, so out1 and out2 were never judged.
+     - row not tested as written
+     - Sample n judges the pair (n - 1) mod 6 of the six pairs, so 30 samples judge every pair five times, and the sigma is taken over those 30 differences. The datasheet states it.
+     - match bench (sigma 0.46% in run S3); tests/test_bench_figures.py
+   * - D5
+     - The 6.4 / 4 um OTA load ran at gm/ID 13 against the pair's weak inversion, and its noise at 1 MHz equalled the pair's (ratio 1.01, 0.39 at 1 kHz).
+     - costs noise margin
+     - 103 kOhm of rppd in each load source cuts its gm to about 6 uS. The tail is fed by a long PMOS with its gate at vss, so it stays bounded when pg is low, where a degenerated load could not carry a tail copied from pg.
+     - bench/blocks/ota_noise.sp: ratio 0.37 at 1 MHz and 0.07 at 1 kHz at tt; bench/blocks/ota_tail.sp for the false state
+   * - D6
+     - Every bench held the outputs at an ideal 0.6 V through 100 Ohm from t = 0, while an output is the tail of a CML driver.
+     - benches judge an unloaded part
+     - main, startup and rangesw load each output with a CML pair of sg13_lv_nmos and rppd loads, its inputs behind 1 kOhm with one switching at 4 MHz with 1 ns edges. Figures average over whole data periods, and main fails if an output leaves 0.3 to 1.0 V.
+     - main, startup and rangesw in run S3 (outputs 0.38 to 0.96 V); tests/test_benches.py
+   * - D7
+     - comply, loop and noise did not check that the operating point converged, and rangesw's settling, comply's change, dnl's columns and ranges, match and the sign of i(vtian) had no tests.
+     - a wrong figure could pass
+     - Each bench fails on a transient fallback of its operating point. Tests with known answers, unequal values in both orders and garbled input cover each measurement.
+     - tests/test_bench_figures.py, tests/test_measure.py
+   * - D8
+     - bench/blocks/noise_contrib.sp printed "no such plot named noise3" and read whatever plot was current, and the block benches named the kit by an absolute path.
+     - minor
+     - The deck keeps each noise run's plot by name. Every block bench reaches the kit through $PDK_ROOT and loads its models itself, and bench/blocks/corner.py runs one at any sign-off corner.
+     - every block bench under bench/blocks/ runs with plain ngspice

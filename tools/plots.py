@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet plots at tt: output current against code, loop return ratio, start-up."""
+"""Datasheet plots at tt: output current against code, output noise, loop return ratio, start-up."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,18 +15,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import dnl  # noqa: E402
-from measure import read_columns, return_ratio  # noqa: E402
+import runner  # noqa: E402
+from measure import period_mean, read_columns, return_ratio  # noqa: E402
 
 CONFIG = "signoff/needlebias.toml"
 OUT = ROOT / "doc" / "plots"
-RUNS = {"dnl": ["--samples", "0"], "loop": [], "startup": []}
+RUNS = {"noise": [], "loop": [], "startup": []}
 
 
 def simulate(bench):
     """Run one bench at tt through signoff and return its run folder."""
-    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", "tt", *RUNS[bench]]
+    out = ROOT / "build" / "plots" / bench
+    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", "tt", "--out", str(out), *RUNS[bench]]
     subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    return ROOT / "build" / "signoff" / f"needlebias.sim.{bench}" / "spec" / bench / "tt"
+    return out / "spec" / bench / "tt"
+
+
+def trim_code(folder):
+    """The production trim code that the bench found and printed."""
+    found = re.findall(r"(?m)^trim_code = (\d+)\s*$", (folder / "command.log").read_text())
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: expected one trim_code line")
+    return int(found[0])
 
 
 def caption(bench):
@@ -40,7 +51,7 @@ def finish(figure, bench, name):
 
 
 def plot_codes(folder):
-    curves = dnl.curves(read_columns(folder / "dnl.txt"))
+    curves = dnl.curves(read_columns(folder / "noise_codes.txt"))
     codes = np.arange(dnl.CODES)
     figure, axis = plt.subplots(figsize=(6, 4))
     for range_bit, label in ((0, "low range"), (1, "high range")):
@@ -48,10 +59,25 @@ def plot_codes(folder):
         axis.plot(codes, (4 + codes) * 1.25 * (4 if range_bit else 1), "k:", linewidth=0.8)
     axis.set_xlabel("code")
     axis.set_ylabel("output current (uA)")
-    axis.set_title("Output current at tt, trim code 8 (dotted: nominal)", fontsize=9)
+    axis.set_title(f"Output current at tt, trim code {trim_code(folder)} (dotted: nominal)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    finish(figure, "dnl", "iout_vs_code.png")
+    finish(figure, "noise", "iout_vs_code.png")
+
+
+def plot_noise(folder):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name, label in (("noise_lo", "low range"), ("noise_hi", "high range")):
+        columns = read_columns(folder / f"{name}.txt", 2)
+        # the bench reads out0's noise as the voltage across its noiseless 100 Ohm
+        axis.loglog(columns[:, 0], columns[:, 1] / 100 * 1e12, label=f"out0 near 40 uA, {label}")
+    axis.axhline(10, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise current (pA/rtHz)")
+    axis.set_title(f"Output noise at tt, trim code {trim_code(folder)} (dotted: 10 pA/rtHz)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    finish(figure, "noise", "noise_tt.png")
 
 
 def plot_loop(folder):
@@ -64,7 +90,7 @@ def plot_loop(folder):
     top.semilogx(frequency, 20 * np.log10(np.abs(ratio)))
     top.axhline(0, color="k", linewidth=0.6)
     top.set_ylabel("|T| (dB)")
-    top.set_title("Loop return ratio at tt, trim code 8 (Tian probe at pg)", fontsize=9)
+    top.set_title(f"Loop return ratio at tt, trim code {trim_code(folder)} (Tian probe at pg)", fontsize=9)
     bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(ratio))))
     bottom.axhline(-180, color="k", linewidth=0.6)
     bottom.set_ylabel("phase of T (deg)")
@@ -80,12 +106,14 @@ def plot_startup(folder):
         for code in (0, 31):
             columns = read_columns(folder / f"startup_hi{hi}_code{code}.txt", 6)
             nominal = (4 + code) * 1.25e-6 * (4 if hi else 1)
-            axis.plot(columns[:, 0] * 1e6, -columns[:, 2] / nominal, label=f"hi {hi}, code {code}")
+            # averaged over one data period of the CML load, as the bench measures it
+            time, current = period_mean(columns[:, 0], -columns[:, 2], runner.DATA_PERIOD, points=20)
+            axis.plot(time * 1e6, current / nominal, label=f"hi {hi}, code {code}")
     axis.plot(columns[:, 0] * 1e6, columns[:, 1] / 1.2, "k--", linewidth=0.8, label="vdd / 1.2 V")
     axis.set_ylim(-0.1, 1.6)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("out0 current / nominal")
-    axis.set_title("Start-up on a 10 us supply ramp at tt", fontsize=9)
+    axis.set_title(f"Start-up on a 10 us supply ramp at tt, trim code {trim_code(folder)}, CML loads", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     finish(figure, "startup", "startup_tt.png")
@@ -93,7 +121,9 @@ def plot_startup(folder):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    plot_codes(simulate("dnl"))
+    noise = simulate("noise")
+    plot_codes(noise)
+    plot_noise(noise)
     plot_loop(simulate("loop"))
     plot_startup(simulate("startup"))
     return 0

@@ -5,25 +5,30 @@ needlebias is a trimmed constant-gm bias generator on IHP SG13G2 for the 1.2 V C
 ```
  vdd ──┬────────────┬───────────────┬──────────────────┬──────────────────┬─────────────┐
     startup      M3   M4 (pg)     replica PMOS       reference PMOS     tail PMOS     cas_bias ──► vcas
-   (pulls pg,    │    │              │                 │ pgf = pg         │ 2 uA        (copy of the
-   pgf, charges  │    │              │                 │ through filter   │             unit current)
-    nmir)        │A   │B             ▼ diode ──► gmtest ▼ level shift      ▼ diode nt
-       └──► pg ◄─ OTA(+B, -A) ◄─ Cc + Rz (Miller, pg to B)     8 reference slices:
-                 M1   M2 (4 units)                             unit cascode over unit diode,
-                 │    │                                        slices 2..7 off when hi = 1
-                 vss  R + 4-bit trim (rppd)                            │ nmir (gate line)
-                                                 4 x 35 output units ──► 4 sinks ──► out0..out3
+   (pulls pg,    │    │              │                 │ pgf = pg through │ gate at vss (copy of the
+   pgf, charges  │    │              │                 │ filter, bypassed │ 2 uA         unit current)
+    nmir)        │A   │B             ▼ diode ──► gmtest  at start-up      ▼ diode nt
+       └──► pg ◄─ OTA(+B, -A) ◄─ Cc + Rz (Miller, pg to B), equal network pg to A
+                 M1   M2 (4 units)                             8 reference slices:
+                 │    │                                        unit cascode over unit diode,
+                 vss  R + 4-bit trim (rppd)                    slices 2..7 off when hi = 1
+                                                                       │ nmir (gate line)
+                                       drawn array: 4 x 35 output units ──► 4 sinks ──► out0..out3
 ```
 
 ## How it works
 
-M1 is a diode-connected NMOS on node A (net nb). M2 is four copies of M1 with the trimmed rppd resistor R in their common source, and its drain is node B. The OTA drives the gates of the equal PMOS M3 and M4 (net pg) so that A and B sit at the same voltage, and both branches then carry the current at which gm1 R is fixed. In this kit gm1 R comes out at about 0.92, so R is 9.19 kOhm at trim code 8. The OTA's non-inverting input is on B, because raising pg lowers B far more than A. Swapped, the loop is positive and the core latches.
+M1 is a diode-connected NMOS on node A (net nb). M2 is four copies of M1 with the trimmed rppd resistor R in their common source, and its drain is node B. The OTA drives the gates of the equal PMOS M3 and M4 (net pg) so that A and B sit at the same voltage, and both branches then carry the current at which gm1 R is fixed. In this kit gm1 R comes out at about 0.92, so R is about 9.4 kOhm at trim code 8. The OTA's non-inverting input is on B, because raising pg lowers B far more than A. Swapped, the loop is positive and the core latches. M1 and the M2 units are 3.7 / 2 um. The loop holds their gate-source difference at I x R, about 92 mV, so every millivolt of threshold mismatch between them moves gm by 0.9%, and the gate area is chosen for that.
 
-The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.5 pF cap_cmim from pg to B with a 62 kOhm rppd nulling resistor in series. The OTA's tail comes from its own low-density diode (nt), fed by a PMOS copy on pg, so the tail saturates at about 0.12 V.
+The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.5 pF cap_cmim from pg to B with a 62 kOhm rppd nulling resistor in series. While the supply ramps, pg follows it and that capacitor pours its current into B alone, which would unbalance the two branches and hold the core current low until the ramp ends. An equal network from pg to A balances it. The OTA's tail comes from its own low-density diode (nt), fed by a long PMOS with its gate at vss, so the tail saturates at about 0.12 V and stays bounded when pg is pulled low. The load PMOS carry 103 kOhm of rppd in their sources. That lowers their gm, so their noise stays small against the input pair's, and it puts both load drains at the same VSD, which leaves a systematic offset under 1 mV at tt.
 
-The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the pin gmtest, so a tester can force ±1 uA there and compute gm from the voltage change. The production trim does exactly this at 27 C, and the gm, match and startup benches trim the same way.
+The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the pin gmtest, so a tester can force ±1 uA there and compute gm from the voltage change. The production trim does exactly this at 27 C, and every bench whose figure follows the core current trims the same way first.
 
-The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. The start-up pulls the filtered node down with its own kick, because the 10 pF would otherwise take too long to follow pg through 80 kOhm. The reference branch takes a 10 uA copy from it, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
+The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. During start-up a kick pulls the filtered node down and an NMOS bypass ties it to pg. The bypass stays closed after the start-up releases, and its gate is let down slowly by a small copy of the core current, so it opens 1 to 25 us later, once pg has settled. The reference branch takes a 10 uA copy from pgf, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
+
+The unit NMOS of the reference slices and the outputs form the drawn array, mirror_array (layout/mirror_array.py). It is a grid of 10 x 15 identical 8 / 5 um units in one orientation inside a ring of dummies, 112.7 x 125.6 um. Units are placed in point-symmetric pairs, so every group of two or more units has its centroid on the array's centre, and the four single units sit nearest the centre. Substrate ties to vss run below every row and at both sides. Each row has a Metal2 track for every drain net in it, and vertical Metal3 trunks join the rows. Every whole-circuit bench simulates this array as extracted by Magic.
+
+![mirror_array layout](doc/plots/mirror_array_layout.png)
 
 The start-up senses nb. While the core is off it pulls pg down through a 5 uA device and injects about 30 uA into nmir, and it lets go of both once nb passes about 0.3 V, leaving 0.6 uA.
 
@@ -42,31 +47,44 @@ Inputs are CMOS levels of the same vdd. The pin gmtest is an addition to the por
 
 ## Results
 
-Every figure below is schematic, since no layout is drawn yet, and comes from run S2, `signoff run signoff/needlebias.toml` on commit 59f6e18, the same run that CI makes. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). Its verdict is SIGNOFF OPEN: every transistor row is met, and the model rows stand in signoff/pending. doc/datasheet.md has the figures behind each row and the main curves.
+Every figure below comes from run S3, `signoff run signoff/needlebias.toml -j 8` on commit 99db4ee, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 12 and 3 at the three corners), and the outputs of the main, startup and rangesw benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF OPEN: every transistor row is met, and the model rows stand in signoff/pending. Run A1, `signoff run signoff/mirror_array.toml` on the same commit, ends in SIGNOFF PASS. doc/datasheet.md has the figures behind each row and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 97.31 to 101.35 | 97.85 to 101.94 | 96.63 to 100.40 | met, schematic |
-| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.24 | 0.29 | 0.19 | met, schematic |
-| output_match: sigma of out0 against out3, code 12, low range, 30 samples | 1.0% | 0.42% | | | met, schematic |
-| compliance: change from 0.3 to 1.0 V, code 31, high range | 2% | | 1.69% at 171.4 uA | | met, schematic |
-| startup: last exit from ±1% after vdd passes 1.08 V, slowest of four cases | 5 us | 3.27 | 2.85 | 3.68 | met, schematic |
-| loop_pm: phase margin of the core loop | 55 deg | 81.6 | 84.3 | 77.5 | met, schematic |
-| loop_polarity: the loop is negative | 1 | 1 | 1 | 1 | met, schematic |
-| quiescent: supply current at code 31, high range | 90 uA | 60.96 | | | met, schematic |
-| main_typical: worst error against (4 + code) x 1.25 uA x range | 5% | 1.24% | | | met, schematic |
-| main_corners: worst error against the output's own code-12 current | 3% | 0.10% | 0.07% | 1.48% | met, schematic |
+| gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 96.73 to 100.85 | 96.07 to 100.20 | 96.96 to 100.84 | met, schematic |
+| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.174 | 0.196 | 0.140 | met, schematic, array extracted |
+| output_match: sigma of the output-to-output difference, code 12, low range, 30 samples | 1.0% | 0.46% | | | met, schematic, array extracted |
+| compliance: change from 0.3 to 1.0 V, code 31, high range | 2% | | 1.69% at 171.3 uA | | met, schematic, array extracted |
+| startup: last exit from ±1% after vdd passes 1.08 V on a 10 us ramp, slowest of four cases | 5 us | 2.67 | 1.77 | 3.12 | met, schematic, array extracted |
+| startup_fast_ramp (the project's own row): the same on a 1 us ramp | 5 us | 2.75 | 2.84 | 3.12 | met, schematic, array extracted |
+| loop_pm: phase margin of the core loop, worst of trim codes 0, production and 15 | 55 deg | 86.4 | 84.6 | 86.1 | met, schematic, array extracted |
+| loop_polarity: the loop is negative | 1 | 1 | 1 | 1 | met, schematic, array extracted |
+| quiescent: supply current at code 31, high range | 90 uA | 59.56 | | | met, schematic, array extracted |
+| main_typical: worst error against (4 + code) x 1.25 uA x range | 5% | 3.08% | | | met, schematic, array extracted |
+| main_corners: worst error against the output's own code-12 current | 3% | 0.45% | 0.21% | 2.46% | met, schematic, array extracted |
+| array_dnl: DNL of the array alone, 20 mismatch samples (run A1) | 0.5 LSB | 0.166 | | | met, extracted |
 | model_curve, model_trim: model against the transistors | 1%, 1 code | | | | open, the model is not built yet |
-| noise (stretch): output noise at 1 MHz, 40 uA | 10 pA/rtHz | 8.43 | 7.18 | 10.69 | missed at ff_hot, schematic |
-| range_settle (stretch): settling after the range bit switches | 2 us | 1.85 | 1.90 | 1.87 | met, schematic |
+| noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 7.72 | 7.70 | 6.86 | met, schematic, array extracted |
+| range_settle (stretch): settling after the range bit switches | 2 us | 1.88 | 1.81 | 2.04 | missed at ff_hot, schematic, array extracted |
+
+Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.14 us in the low range at code 0, run R1, doc/crossings.md), and 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T2, doc/trim_spread.md). Both misses stand in signoff/pending.
 
 The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference, startup and ref_filter blocks, simulated with them.
 
 ## Sign-off
 
-`signoff` is a tool that this project needs. It is installed on the machine image, not in this repository, and it runs the benches at every corner, holds each figure to the specification's rows (signoff/needlebias.limits.toml, a locked copy), plants the faults of signoff/needlebias.toml, and prints one verdict on its last line. Only SIGNOFF PASS is signed off. Until the model and the drawn array exist the run ends in SIGNOFF OPEN, with the open items in signoff/pending, which CI prints.
+`signoff` is a tool that this project needs. It is installed on the machine image, not in this repository, and it runs the benches at every corner, holds each figure to the specification's rows, plants the faults, and prints one verdict on its last line. Only SIGNOFF PASS is signed off. There are two configurations, and CI runs both:
 
-The planted fault tests/faults/ota_inputs_swapped.patch swaps the OTA's inputs. The loop then latches, and the loop bench reads it as not negative (the return ratio at low frequency is below one), so the loop_polarity row fails. The startup bench also fails on it (21 us).
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/needlebias.toml | models | every row of signoff/needlebias.limits.toml (a locked copy) on the whole circuit, with the array extracted, and the project's own row startup_fast_ramp |
+| signoff/mirror_array.toml | analog | the drawn array alone: the kit's KLayout DRC, Magic extraction with netgen LVS, and array_dnl (signoff/mirror_array.limits.toml, locked) on the extracted netlist |
+
+Until the model exists the first run ends in SIGNOFF OPEN, with the open items in signoff/pending, which CI prints.
+
+The planted fault tests/faults/ota_inputs_swapped.patch swaps the OTA's inputs. The loop then latches, and the loop bench reads it as not negative (the return ratio at low frequency is below one), so the loop_polarity row fails. The planted layout fault tests/faults/drain_on_next_track.patch puts the drain via of one unit of group d0_4 on the track of d0_5, and LVS reports the two groups' widths as wrong.
+
+The specification asks for a script of our own that measures the latch-up rule LU.b and the wide-metal spacing rules. The sign-off command's DRC runs the kit's own decks, which hold both rules, so the project writes no second check of them (design review case R13). The array script meets LU.b by construction, with substrate ties below every row of units, so no N+ lies more than about 5 um from a tie, and the kit's deck finds no violation of either rule in the array.
 
 ## Commands
 
@@ -82,9 +100,11 @@ The tests, as CI runs them (pytest of the measurements, the gm/ID lookup and the
 make test
 ```
 
-`make sizes` sweeps the kit's sg13_lv_nmos and sg13_lv_pmos into gm/ID tables (tools/gmid.py, written to build/gmid/) and prints every transistor's size with its criterion (tools/size.py). `make plots` reruns the three benches behind the plots of doc/datasheet.md at tt. `make crossings` runs the whole-circuit benches at the crossings of the specification's ranges, outside CI (doc/crossings.md).
+`make gds` draws the array (build/gds/mirror_array.gds, remade on every run and never committed) and prints its placement map and the centroid offset of every group, and `make layout-plot` draws doc/plots/mirror_array_layout.png from it. `make sizes` sweeps the kit's sg13_lv_nmos and sg13_lv_pmos into gm/ID tables (tools/gmid.py, written to build/gmid/) and prints every transistor's size with its criterion (tools/size.py). `make plots` reruns the three benches behind the plots of doc/datasheet.md at tt.
 
-Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib). ngspice, the IHP SG13G2 PDK under $PDK_ROOT and `signoff` come with the machine image. .ci/run checks for them and fails if one is missing.
+Three records run outside CI, each a configuration of its own: `make crossings` runs the whole-circuit benches at the crossings of the specification's ranges and `make ramps` the start-up on a 100 us supply ramp (both doc/crossings.md), and `make trim-spread` trims 30 mismatch samples at ss_cold and ff_hot (doc/trim_spread.md). The block benches under bench/blocks/ are plain ngspice decks, run from that folder (`ngspice -b ota_noise.sp`), or at another corner through `python3 bench/blocks/corner.py DECK --corner ff_hot`.
+
+Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib, gdstk). ngspice, KLayout, Magic, netgen, the IHP SG13G2 PDK under $PDK_ROOT and `signoff` come with the machine image. .ci/run checks for them and fails if one is missing.
 
 ## Where the design differs from the architecture
 
@@ -94,7 +114,10 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | Miller network | from the OTA's output to B | from pg to B | the same net in the top, but the loop probe between the OTA's output and pg then sees the whole loop |
 | reference copy | drain on nmir | drain on a PMOS level shift above nmir | holds the copy's VSD near M3's, which halves its Early-effect error |
 | slice cascodes | unit cascodes | twice the output cascode's width | they run at 20 to 60 mV of VDS, and the width takes back the VGS that DIBL and triode add there |
-| mirror unit | 55 to 70 um² of gate | 8 / 5 um, 40 um² | a fixed-seed run gives a 1.49% unit sigma, inside the 1.5% budget, and the smaller gate load on nmir lets the range switch settle within 2 us |
+| mirror unit | 55 to 70 um² of gate | 8 / 5 um, 40 um² | a fixed-seed run gives a 1.49% unit sigma, inside the 1.5% budget, and the smaller gate load on nmir helps the range switch settle |
+| OTA tail | a PMOS copy on pg into the tail diode | a long PMOS with its gate at vss | the degenerated load cannot carry a tail copied from pg when pg is pulled low (design review D5) |
+| compensation | Miller network from pg to B | the same network, and an equal one from pg to A | balances the two core branches while the supply ramps (design review D1) |
+| trim step | at most 2.5% of gm | 1.8 to 2.5% | unchanged in bound, widened from 1.6 to 2.2% so the range holds the mismatch spread (design review D3) |
 | vcas | a diode on a copy of the unit current | the same diode with an rppd in its source | spreads the unit VDS between the ranges (see above) |
 
 ## Files
@@ -102,8 +125,10 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a block, and the top needlebias.spice (instances and wire loads only). mirror_array.spice is typed out by tools/mirror_array.py. |
-| bench/ | the sign-off benches (ngspice decks and their Python measurements), bench/blocks/ the block benches |
-| signoff/ | the sign-off configuration, the locked limits, the pending list |
-| tools/ | gm/ID sweep, sizing printout, array netlist generator, plots |
+| layout/ | the array's gdstk script and its picture |
+| bench/ | the sign-off benches: Python command benches that trim the part and write plain ngspice decks, a deck for compliance and one for the array, the CML load (cml_load.spice); bench/blocks/ the block benches |
+| signoff/ | the two sign-off configurations, their locked limits, the pending list |
+| crossings/, records/ | configurations run outside CI: crossings, the 100 us ramp, the trim spread |
+| tools/ | gm/ID sweep, sizing printout, array netlist generator, trim spread summary, plots |
 | tests/ | pytest of the measurements, tests/faults/ the planted faults, tests/cases/ test inputs written here |
-| doc/ | datasheet, design review, design failures, crossings |
+| doc/ | datasheet, design review, design failures, crossings and ramps, trim spread |

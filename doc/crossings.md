@@ -25,7 +25,7 @@ The last two put the passives against the transistors. Note that ss_cold_bcs sti
 
 ## What the benches do at a crossing
 
-The gm and startup benches first run the production trim search at 27 C with the crossing's process, supply and passives. gm then measures the replica at the crossing's own temperature with that code. The main bench keeps trim code 8 at every corner, so its absolute currents move with the corner and only its ratio figure (main_corners) is judged. The comply bench sweeps every trim code and judges the one nearest 175 uA at 0.6 V. Where even code 0 gives more than 175 uA, the figure is taken at that higher current.
+Every bench except comply first runs the production trim search at 27 C with the crossing's process, supply and passives, and then works at that code. gm measures the replica at the crossing's own temperature. The main bench's absolute currents still move with the corner, because the trim holds gm and not current, so only its ratio figure (main_corners) is judged here. The comply bench sweeps every trim code and judges the one nearest 175 uA at 0.6 V. Where even code 0 gives more than 175 uA, the figure is taken at that higher current.
 
 ## Runs
 
@@ -52,6 +52,16 @@ Every row holds at every crossing. Start-up has the least margin at 1.32 V (4.64
 ## Misses
 
 Run C1, on the first whole circuit, missed main_corners at ff_hot_wcs with 3.186%. In the low range the reference unit drains sat at 0.138 V and the output unit drains at 0.175 V, and with the units in weak inversion at 85 C the outputs ran 2.7% above the reference slices. The crossing is worse than ff_hot because main keeps trim code 8, which with wcs passives leaves the units about 25% lower in current. The degenerated vcas diode (doc/failures.md, low range high at ff_hot) brought it to 2.009% in run X1. C1 also read compliance at 2.22% and 2.10% at ff_hot_low and ff_hot_wcs, where the specification does not hold compliance. There the current fell smoothly from 1.0 V to 0.3 V with no knee, which is the output resistance of the minimum-length cascodes when hot. X1 reads 1.92% and 1.97% there.
+
+## Supply ramps
+
+The startup row holds a 10 us supply ramp, and the project's own row startup_fast_ramp a 1 us ramp, both at every sign-off corner in CI. A 100 us ramp takes about 4 minutes a corner, so it runs outside CI, in crossings/needlebias_ramps.toml (`make ramps`), with the same bench and the same CML loads. Each figure is the slowest of the four cases (both ranges, codes 0 and 31), counted from the moment vdd passes 1.08 V.
+
+| Run | Circuits | tt (us) | ss_cold (us) | ff_hot (us) |
+|---|---|---|---|---|
+| R1 | the circuits of this record's commit, array extracted | 1.118 | 0.000 | 7.135 (low range, code 0) |
+
+At ss_cold the supply ends its ramp at 1.08 V, so every output has settled by the time it passes 1.08 V. At ff_hot the supply rises for another 18 us, and the low range at code 0 moves 1.7% with it, so it enters its band only at about 1.15 V. The other three cases there take 4.47 to 4.73 us. doc/failures.md has the cause, and the row stays in signoff/pending.
 
 ## Not run here
 

@@ -2,7 +2,9 @@
 
 needlebias holds a replica NMOS at gm = 100 uS over process, supply and temperature after one trim at 27 C, and sinks four programmable currents of (4 + code) x 1.25 uA (low range) or four times that (high range). The block diagram, ports and operation are in the README. This sheet gives the measured figures, the trim procedure and the main curves.
 
-Every figure here is from schematic simulation in ngspice on the IHP SG13G2 models, with junction areas and estimated wire loads, and none is from an extracted layout or from the model (neither exists yet). Unless a row says otherwise the figures come from run S2, `signoff run signoff/needlebias.toml` on commit 59f6e18. Corners: tt (tt, 1.2 V, 27 C, typical rppd and MIM), ss_cold (ss, 1.08 V, 0 C, wcs), ff_hot (ff, 1.32 V, 85 C, bcs).
+Every figure here is from simulation in ngspice on the IHP SG13G2 models. The whole circuit is schematic with junction areas and estimated wire loads, except the unit array (mirror_array), which is drawn and simulated as extracted by Magic, with its wiring capacitance. We mark such figures "schematic, array extracted". None comes from the model, which is not built yet. Unless a row says otherwise the figures come from run S3, `signoff run signoff/needlebias.toml -j 8` on commit 99db4ee, and the array's own figures from run A1, `signoff run signoff/mirror_array.toml` on the same commit. Corners: tt (tt, 1.2 V, 27 C, typical rppd and MIM), ss_cold (ss, 1.08 V, 0 C, wcs), ff_hot (ff, 1.32 V, 85 C, bcs).
+
+Every bench trims the part first, with the production procedure below at the corner's process and passives and at 27 C, and then works at that code: 8 at tt, 12 at ss_cold and 3 at ff_hot. A mismatch sample is trimmed on its own. The main, startup and rangesw benches load each output with a CML pair of sg13_lv_nmos (16 / 0.5 um) with about 1 kOhm rppd loads to vdd, whose inputs sit 0.225 V under vdd behind 1 kOhm, one of them switching by ±75 mV at 4 MHz with 1 ns edges. Their figures average over whole data periods.
 
 ## Operating conditions
 
@@ -15,99 +17,114 @@ Every figure here is from schematic simulation in ngspice on the IHP SG13G2 mode
 
 ## Replica gm after the 27 C trim
 
-The trim code is chosen at 27 C by the production procedure below, then held.
+The trim code is chosen at 27 C by the production procedure, then held. Schematic.
 
 | Corner | Trim code | 0 C (uS) | 27 C (uS) | 85 C (uS) |
 |---|---|---|---|---|
-| tt | 8 | 101.35 | 100.14 | 97.31 |
-| ss_cold process, rppd wcs | 13 | 101.94 | 100.73 | 97.85 |
-| ff_hot process, rppd bcs | 2 | 100.40 | 99.48 | 96.63 |
+| tt | 8 | 100.85 | 99.59 | 96.73 |
+| ss_cold process, rppd wcs | 12 | 100.20 | 98.95 | 96.07 |
+| ff_hot process, rppd bcs | 3 | 100.84 | 99.86 | 96.96 |
 
-Limit 90 to 110 uS. The sixteen codes span 87 to 115 uS at tt, and the steps are 1.6 to 2.2% of gm, so the residual at 27 C is under 1.1%. These come from bench/blocks/loop_trim.sp with the array side replaced by a stand-in, at 27 C for tt, for ss with rppd at wcs and for ff with rppd at bcs.
-
-## Output currents
-
-Trim code 8 at every corner, outputs at 0.6 V through 100 Ohm, from the main bench's transient (means of the last microsecond of each state, out0 shown, the four outputs agree to the printed digits without mismatch).
-
-| Code, range | Nominal (uA) | tt (uA) | ss_cold (uA) | ff_hot (uA) |
-|---|---|---|---|---|
-| 0, low | 5.00 | 4.944 | 3.855 | 7.456 |
-| 12, low | 20.00 | 19.770 | 15.418 | 29.389 |
-| 31, low | 43.75 | 43.242 | 33.725 | 64.115 |
-| 0, high | 20.00 | 19.758 | 15.428 | 29.199 |
-| 12, high | 80.00 | 79.019 | 61.706 | 116.371 |
-| 31, high | 175.00 | 172.825 | 134.960 | 254.437 |
-| range ratio at code 12 | 4 | 3.997 | 4.002 | 3.960 |
-
-The core holds gm, not current, so the current follows mobility over the corners. Only the typical corner is held to the nominal current (main_typical, worst 1.24% at tt). Every corner is held to its own code-12 low-range current, scaled by code and range (main_corners, worst 1.48% at ff_hot).
-
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Worst error against nominal (%) | 5 (tt only) | 1.24 | | |
-| Worst ratio error (%) | 3 | 0.10 | 0.07 | 1.48 |
-| Worst DNL with mismatch, 20 samples (LSB) | 0.5 | 0.24 | 0.29 | 0.19 |
-| Output-to-output sigma at code 12, low range, 30 samples (%) | 1.0 | 0.42 | | |
-| Compliance, code 31 high range, 0.3 to 1.0 V (%) | 2 (ss_cold) | | 1.69 at 171.4 uA | |
-
-At ss_cold the highest trim code (15) gives 171.4 uA at code 31 in the high range, the nearest the trim can come to 175 uA, so the compliance figure is taken there.
-
-## Start-up, loop and supply current
-
-Start-up is the last exit of every output current from its ±1% band, counted from the moment vdd passes 1.08 V on a 0 to vdd ramp of 10 us, with that corner's own 27 C trim code. Limit 5 us.
-
-| Case | tt (us) | ss_cold (us) | ff_hot (us) |
-|---|---|---|---|
-| hi 0, code 0 | 2.93 | 2.55 | 3.28 |
-| hi 0, code 31 | 2.86 | 2.49 | 3.20 |
-| hi 1, code 0 | 3.27 | 2.85 | 3.68 |
-| hi 1, code 31 | 3.08 | 2.68 | 3.48 |
-
-The loop is measured with a Tian probe between the OTA's output and pg, at trim code 8. Limit 55 degrees. The pole and zero are a two-pole, one-zero fit below ten times the crossover, a guide only (a negative zero lies in the right half plane).
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Polarity | negative | negative | negative |
-| DC loop gain (dB) | 49.6 | 49.4 | 48.2 |
-| Unity-gain frequency (MHz) | 1.19 | 0.88 | 1.67 |
-| Phase margin (deg) | 81.6 | 84.3 | 77.5 |
-| Fitted second pole (MHz) | 10.2 | 13.2 | 11.7 |
-| Fitted zero (MHz) | -4.7 | -3.6 | -6.6 |
-
-Supply current at tt, code 31, high range, outputs excluded: 60.96 uA (limit 90 uA).
-
-## Stretch figures
-
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Output noise at 1 MHz, 40 uA, low range (pA/rtHz) | 10 | 8.43 | 7.18 | 10.69 (missed) |
-| Output noise at 1 MHz, 40 uA, high range (pA/rtHz) | 10 | 4.51 | 3.83 | 5.61 |
-| Range-switch settling to 1%, worst of up and down (us) | 2 | 1.85 | 1.90 | 1.87 |
-
-Noise is from .noise on the schematic, with the bench's own resistors noiseless. At ff_hot the low range misses by 7%. Below the reference filter's pole the remaining noise comes from the reference PMOS copy, the reference slice units and the output's own units, which the filter cannot reach.
+Limit 90 to 110 uS. The sixteen codes span 37% of gm in steps of 1.8 to 2.5%, so the residual at 27 C is under 1.25%. Mismatch moves the conductance before trim with a sigma of 1.6 to 1.7% within a corner. In 30 fixed-seed samples at ss_cold and ff_hot every die finds its code inside the range, and every trimmed die holds 95.3 to 102.5 uS at 0 and 85 C (run T2, doc/trim_spread.md).
 
 ## Production trim
 
 A tester sees only pins, and the output current depends on both R and the NMOS current factor, so the trim reads gm at the pin gmtest instead:
 
-1. Set the die to 27 C and vdd to its value in use. Leave every output and code at any state.
+1. Set the die to 27 C and vdd to its value in use. The outputs, codes and range may be in any state.
 2. For each trim code 0 to 15, force +1 uA and then -1 uA into gmtest and read its voltage each time.
-3. Take G = 2 uA / (V+ - V-). G is the replica's gm plus its drain conductances, which at tt are 4.05% of gm, so the target is G = 104.05 uS.
+3. Take G = 2 uA / (V+ - V-). G is the replica's gm plus the drain conductances of its two devices, 3.08% of gm, so the target is G = 103.08 uS.
 4. Keep the code whose G lies nearest the target (the lower code on a tie).
 
-bench/trim.py is this procedure, and the gm, match and startup benches use it.
+bench/trim.py is this procedure, and every bench uses it.
+
+## Output currents
+
+Output currents of out0 in the main bench's transient (means of the last microsecond of each state). The four outputs agree to the printed digits without mismatch. Schematic, array extracted.
+
+| Code, range | Nominal (uA) | tt (uA) | ss_cold (uA) | ff_hot (uA) |
+|---|---|---|---|---|
+| 0, low | 5.00 | 4.877 | 4.315 | 6.437 |
+| 12, low | 20.00 | 19.471 | 17.224 | 25.132 |
+| 31, low | 43.75 | 42.542 | 37.605 | 54.713 |
+| 0, high | 20.00 | 19.442 | 17.255 | 24.821 |
+| 12, high | 80.00 | 77.637 | 68.900 | 98.608 |
+| 31, high | 175.00 | 169.609 | 150.504 | 215.330 |
+
+The core holds gm, not current, so the current follows mobility over the corners. Only the typical corner is held to the nominal current (main_typical). Every corner is held to its own code-12 low-range current, scaled by code and range (main_corners). The CML loads put the outputs between 0.54 and 0.77 V at tt, 0.38 and 0.60 V at ss_cold, and 0.69 and 0.96 V at ff_hot.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Kind |
+|---|---|---|---|---|---|
+| Worst error against nominal (%) | 5 (tt only) | 3.08 | | | schematic, array extracted |
+| Worst ratio error (%) | 3 | 0.45 | 0.21 | 2.46 | schematic, array extracted |
+| Worst DNL with mismatch, 20 samples a corner (LSB) | 0.5 | 0.174 | 0.196 | 0.140 | schematic, array extracted |
+| Output-to-output sigma at code 12, low range, 30 samples (%) | 1.0 | 0.46 | | | schematic, array extracted |
+| Compliance, code 31 high range, 0.3 to 1.0 V (%) | 2 (ss_cold) | | 1.69 at 171.3 uA | | schematic, array extracted |
+| DNL of the array alone, 20 samples (LSB), run A1 | 0.5 | 0.166 | | | extracted |
+
+Each output-match sample is one die, trimmed at 27 C by the production procedure, and gives one figure: the difference between two of its outputs at code 12 in the low range, divided by their mean, in percent. Sample n takes the pair (n - 1) mod 6 of out0 and out1, out0 and out2, out0 and out3, out1 and out2, out1 and out3, out2 and out3, so 30 samples judge every pair five times. The sigma is the standard deviation (n - 1) of these 30 differences about their mean.
+
+At ss_cold the highest trim code (15) gives 171.3 uA at code 31 in the high range, the nearest the trim can come to 175 uA, so the compliance figure is taken there. The array's own DNL drives the extracted array through the schematic reference slices and cascodes, with each group's drain held where its cascode puts it, and builds every code from the group currents. Only tt is sampled in run A1. `signoff sim signoff/mirror_array.toml array --corner ss_cold` (and ff_hot) on the same circuits, with 20 samples each, gave 0.179 LSB at ss_cold and 0.140 LSB at ff_hot.
+
+## Start-up, loop and supply current
+
+Start-up is the last exit of every output current from its ±1% band, counted from the moment vdd passes 1.08 V on a ramp from 0 V, with each output averaged over one data period of its load. Limit 5 us. Schematic, array extracted.
+
+| Ramp, case | tt (us) | ss_cold (us) | ff_hot (us) |
+|---|---|---|---|
+| 10 us, hi 0, code 0 | 2.47 | 1.63 | 2.95 |
+| 10 us, hi 0, code 31 | 2.36 | 1.54 | 2.89 |
+| 10 us, hi 1, code 0 | 2.67 | 1.77 | 3.12 |
+| 10 us, hi 1, code 31 | 2.55 | 1.70 | 3.05 |
+| 1 us, slowest case | 2.75 | 2.84 | 3.12 |
+| 100 us, slowest case (run R1) | 1.12 | 0 | 7.14 (missed) |
+
+On the 100 us ramp the supply goes on rising for 18 us after it passes 1.08 V at ff_hot, and the low range at code 0 moves 1.7% with it, because the CML tail rides the supply. That case stays open in signoff/pending (doc/failures.md). At ss_cold the ramp ends at 1.08 V, after every output has settled.
+
+The loop is measured with a Tian probe between the OTA's output and pg, at the corner's production code and at trim codes 0 and 15. Limit 55 degrees. The pole and zero are a two-pole, one-zero fit below ten times the crossover, a guide only. Since the ramp-balance network they are a close pair near 0.3 MHz.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Polarity | negative | negative | negative |
+| DC loop gain (dB) | 51.5 | 50.7 | 50.6 |
+| Unity-gain frequency (MHz) | 0.73 | 0.53 | 0.86 |
+| Phase margin at the production code (deg) | 90.6 | 90.6 | 87.6 |
+| Phase margin, worst of codes 0, production and 15 (deg) | 86.4 | 84.6 | 86.1 |
+
+Supply current at tt, code 31, high range, outputs excluded: 59.56 uA (limit 90 uA).
+
+## Stretch figures
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | 10 | 7.72 (code 29, 40.02 uA) | 7.70 (code 31, 37.79 uA) | 6.86 (code 22, 40.37 uA) |
+| Output noise at 1 MHz near 40 uA, high range (pA/rtHz) | 10 | 4.04 (code 4, 38.78 uA) | 4.20 (code 5, 38.88 uA) | 4.02 (code 3, 43.02 uA) |
+| Range-switch settling to 1%, worst of up and down (us) | 2 | 1.88 | 1.81 | 2.04 (missed) |
+
+Noise is from .noise on the schematic with the array extracted, with the bench's own resistors noiseless, at the code whose current on the trimmed part lies nearest 40 uA. The range switch misses by 2% at ff_hot. The production code there is 3, which gives the reference less current to move the gate line nmir with than the code 8 of earlier runs. A stretch row gates nothing, and the miss stays in signoff/pending.
+
+## The drawn array
+
+mirror_array holds the eight reference slices and the 4 x 35 output units, all 8 / 5 um sg13_lv_nmos in one orientation, on a 10 x 15 grid of 6.5 x 10.4 um with a ring of dummies. It is 112.7 x 125.6 um (14,155 um2). Units are placed in point-symmetric pairs, so every group of two or more units, and the set of reference slices, has its centroid on the array's centre, and the four single units sit nearest the centre. Run A1 finds no DRC error in the kit's KLayout decks and an LVS match, and array_dnl is met. The extraction puts about 0.99 pF on nmir, 0.77 pF of it to the substrate and 0.22 pF to the drain nets.
+
+![mirror_array layout](plots/mirror_array_layout.png)
 
 ## Curves
 
-Output current against code at tt (out0, trim code 8), from `signoff sim signoff/needlebias.toml dnl --corner tt --samples 0`:
+Output current against code at tt (out0, no mismatch), from the noise bench's code sweep, `signoff sim signoff/needlebias.toml noise --corner tt`:
 
 ![Output current against code](plots/iout_vs_code.png)
+
+Output noise against frequency at tt, from the same run:
+
+![Output noise](plots/noise_tt.png)
 
 Loop return ratio at tt, from `signoff sim signoff/needlebias.toml loop --corner tt`:
 
 ![Loop return ratio](plots/loop_tt.png)
 
-Start-up at tt in the four cases, from `signoff sim signoff/needlebias.toml startup --corner tt`:
+Start-up at tt in the four cases, averaged over the loads' data period, from `signoff sim signoff/needlebias.toml startup --corner tt`:
 
 ![Start-up](plots/startup_tt.png)
 
-The plots are made by `make plots` (tools/plots.py) on commit 59f6e18.
+The plots are made by `make plots` (tools/plots.py) on commit 99db4ee, and the layout picture by `make layout-plot`.

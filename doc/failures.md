@@ -73,3 +73,47 @@ Fix: an 8 / 5 um unit, with less gate on nmir. It still holds the unit sigma at 
 After the slice cascodes were widened, the low range at ff_hot still read about 1.5% high, because the output units sat above nmir in VDS (0.183 V against 0.172 V), and main_corners stood at 2.48%. At the crossing ff, 1.32 V, 85 C with rppd at wcs it reached 3.19%, over the limit.
 
 Fix: the vcas diode has a 15 kOhm rppd in its source, so the unit VDS is 0.14 V in the low range and 0.24 V in the high range at tt. main_corners is now 1.48% at ff_hot (run S2). A shorter unit (L = 3 um) was tried on the way and dropped, because it cut the output resistance and compliance at ss_cold rose to 2.3%.
+
+## Trim range too narrow for mismatch
+
+In 30 fixed-seed samples at ss_cold, 6 dies trimmed to code 15 and 2 of them needed more; at ff_hot 3 dies trimmed to code 0 and 1 needed less (run T0, doc/trim_spread.md). Before trim the replica's conductance spread with a sigma of about 3% within one corner, while the corner codes 13 and 2 left only two codes of room. Most of that spread was the threshold mismatch between M1 and the M2 units (1.92 / 1 um), which the loop turns into 0.9% of gm per mV. The target G/gm of 1.0405 was also about 0.4% high.
+
+Fix: M1, the M2 units and the replica's NMOS are 3.7 / 2 um, four times the gate area at the same gm/ID, and the trim segments are 218 Ohm, so the codes span 37% of gm with steps of at most 2.5%. The fixed part of R leaves about 6% beyond the ss_cold and ff_hot codes, and the target G/gm is 1.0308, read from the gm bench at the three corners. The spread is now 1.6 to 1.7%, and no die of 30 reaches an end of the range at either corner (runs T1 and T2).
+
+## Filter released before pg had settled
+
+On a 1 us supply ramp at ss_cold the slowest output settled 5.18 us after vdd passed 1.08 V. The start-up lets go when nb passes 0.3 V, while pg is still moving, so the filter's kick on pgf ended about 0.25 us after it began. The rest of the ramp lifted pgf through the 10 pF that returns to vdd, to 0.62 V against a final 0.45 V, and it then relaxed through 80 kOhm while the reference PMOS was starved.
+
+Fix: an NMOS bypass from pg to pgf that stays closed after release. Three forms failed on the way. A minimum-length pass gate could not conduct at ss, 0 C with pg near 0.45 V, and pgf lagged by 50 to 80 mV. A bypass opened by an inverter about 1.4 us after release opened while pg was still a few mV off, and pgf kept that error for about 1 us. A gate capacitor returned to vss held the gate at its release-time voltage while pg rose on a slow ramp, so the switch opened almost at once. The bypass is now one 5 / 0.5 um NMOS whose gate is set to vdd while the start-up is active and let down by a 20 to 50 nA copy of the core current into 1 pF returned to vdd, so it opens 1 to 25 us after release. The slowest 1 us ramp now settles in 3.1 us.
+
+## Load noise of the OTA
+
+The 6.4 / 4 um OTA load ran at gm/ID 13 against the pair's weak inversion, and at 1 MHz its noise equalled the pair's (ratio 1.01 at tt).
+
+Fix: 103 kOhm of rppd in each load source, which cuts the load's gm to about 6 uS (ratio 0.37 at 1 MHz, 0.07 at 1 kHz). Two forms failed on the way. With the tail still copied from pg, the degenerated load could not carry the tail when pg was held low, and the OTA pulled pg further down, which brings back the false state of the first OTA. A tail fed from vdd through rppd, together with the rppd loads, left ngspice unable to find the operating point at ff_hot in the noise bench's code sweep. The tail is now fed by a 0.6 / 10 um PMOS with its gate at vss. With pg held anywhere from 0 to 0.6 V the OTA still pushes at least 1.4 uA into pg (bench/blocks/ota_tail.sp).
+
+## Core held low on a slow supply ramp
+
+On a 100 us ramp at ff_hot the high-range outputs settled in 5.6 us. While the supply ramps, pg follows it, and the Miller capacitor pours C dV/dt (33 nA) into B alone. M2 then carries more than M1, and the core ran 0.5% low until the ramp ended.
+
+Fix: an equal rppd and cap_cmim network from pg to A, so M1 takes the same current and the branches stay balanced. The error at the end of the ramp fell from 0.51% to 0.10%, and the loop's phase margin rose to 84 to 86 degrees at its worst trim code. The crossover fell to 0.53 to 0.86 MHz, and start-up still settles within 3.1 us on 1 and 10 us ramps.
+
+## Low range moving with the supply at ff_hot
+
+On the 100 us ramp at ff_hot the low range at code 0 settles 7.1 us after vdd passes 1.08 V (run R1, doc/crossings.md). The supply goes on rising for 18 us after that, and with a CML load the output node rides it (0.69 to 0.91 V). At code 0 the output's current then changes by 1.7% between 1.08 and 1.32 V. 1.26% of that is the base group, whose minimum-length cascodes have a gain of only about 11, and whose units sit at 0.14 V of VDS in weak inversion. The other 0.46% is the leakage of the 31 off cascodes, which rises with their drain voltage. This is not mended. A longer cascode leaks more in this kit, and a higher low-range VDS does not fit under nmir at ff_hot, so it needs a change of the sink and cas_bias that was not made here. It stays listed in signoff/pending.
+
+## A DC sweep 15 to 50 times slower on the extracted array
+
+With the extracted array, the dnl bench's code sweep took over 10 minutes a sample, against 40 s on the schematic. The sweep used KLU, and the extracted array's coupling capacitors, which carry nothing in a DC sweep, still enter KLU's matrix, where every point then went through slow gmin stepping.
+
+Fix: the sweep uses ngspice's default solver, which takes 6 s for six points with the extracted array and its capacitors.
+
+## Bench figures
+
+The main bench with CML loads took 2.5 minutes a corner at a 100 ns data period, so the data period is 250 ns and every average spans whole periods. A plain mean of ngspice's points weighted the edges, where the points crowd, so averages are time-weighted. signoff takes one value a sample for a sigma row and refuses a second, so output_match judges one pair of outputs a sample, in turn.
+
+## A mismatch sample stuck in gmin stepping
+
+In the first whole run with the new OTA and filter, the dnl bench's code sweep of one sample at ss_cold ran for over 13 minutes, with every point in gmin stepping, and a variant with fewer gmin steps failed to find the operating point at all. The circuit now has nodes that carry only tens of nA, such as the bypass gate of ref_filter and its let-down bias.
+
+Fix: the sweep runs with rshunt = 10 GOhm from every node to ground. That sample then takes 44 s, and the currents move by under 0.06%.

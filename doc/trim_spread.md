@@ -14,10 +14,12 @@ runs `signoff run records/needlebias_trim_spread.toml --out build/runs/trim/late
 |---|---|---|---|---|---|---|---|---|
 | T0 | commit cc04761 | ss_cold | 3.06% | 9 (1), 11 (2), 12 (9), 13 (8), 14 (4), 15 (6) | 6 | 2 | | |
 | T0 | commit cc04761 | ff_hot | 2.83% | 0 (3), 1 (3), 2 (9), 3 (6), 4 (3), 5 (4), 6 (2) | 3 | 1 | | |
-| T1 | this design | ss_cold | 1.70% | 11 (1), 12 (14), 13 (11), 14 (4) | 0 | 0 | 100.30 to 102.50 | 95.93 to 98.44 |
-| T1 | this design | ff_hot | 1.58% | 1 (1), 2 (5), 3 (13), 4 (7), 5 (4) | 0 | 0 | 100.32 to 101.81 | 96.13 to 98.49 |
+| T1 | core of commit 21b3010, earlier OTA and filter | ss_cold | 1.70% | 11 (1), 12 (14), 13 (11), 14 (4) | 0 | 0 | 100.30 to 102.50 | 95.93 to 98.44 |
+| T1 | core of commit 21b3010, earlier OTA and filter | ff_hot | 1.58% | 1 (1), 2 (5), 3 (13), 4 (7), 5 (4) | 0 | 0 | 100.32 to 101.81 | 96.13 to 98.49 |
+| T2 | commit 99db4ee | ss_cold | 1.73% | 10 (1), 11 (1), 12 (14), 13 (10), 14 (4) | 0 | 0 | 100.18 to 102.53 | 95.31 to 98.61 |
+| T2 | commit 99db4ee | ff_hot | 1.60% | 1 (1), 2 (5), 3 (12), 4 (11), 5 (1) | 0 | 0 | 99.61 to 102.39 | 95.90 to 98.26 |
 
-T0 takes the codes from its conductances with the target of commit cc04761 (G = 104.05 uS). Its gm columns are left empty, because the target in bench/trim.py changed while T0 ran, so half of its gm runs used the new one.
+T1 ran on a working tree whose OTA and filter were still being changed. T2 is the record of the circuits of commit 99db4ee, those of sign-off run S3. T0 takes the codes from its conductances with the target of commit cc04761 (G = 104.05 uS). Its gm columns are left empty, because the target in bench/trim.py changed while T0 ran, so half of its gm runs used the new one.
 
 ## What changed
 
