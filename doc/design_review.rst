@@ -91,7 +91,7 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - With a 1 us supply ramp to 1.08 V at ss_cold the slowest output settles 5.18 us after vdd passes 1.08 V (5.33 us on a 0.5 us ramp). The start-up releases when nb passes 0.3 V, while pg is still moving, and the rest of the ramp lifts pgf through the 10 pF to 0.62 V against 0.45 V, which then relaxes through 80 kOhm.
      - blocks startup on fast ramps
      - An NMOS bypass from pg to pgf, closed while the start-up is active and let down slowly after release, so pgf follows pg until the loop has settled. On a 100 us ramp the Miller current into B held the core 0.5% low until the ramp ended, so an equal network from pg to A balances the branches.
-     - startup (10 us ramp, worst 3.12 us) and the project's row startup_fast_ramp (1 us ramp, worst 3.12 us) at every corner, run S3. The 100 us ramp runs in crossings/needlebias_ramps.toml outside CI: run R1 meets it at tt and ss_cold and misses at ff_hot (7.14 us, low range, code 0), which stays open in signoff/pending.
+     - startup (10 us ramp, worst 3.12 us) and the project's row startup_fast_ramp (1 us ramp, worst 3.12 us) at every corner, run S3. The 100 us ramp runs in crossings/needlebias_ramps.toml outside CI: run R1 meets it at tt and ss_cold and misses at ff_hot (7.14 us, low range, code 0). The miss is the output's line sensitivity, 1.73% from 1.08 to 1.32 V with the CML load riding the supply (run L1, bench/blocks/line_dc.sp); three recorded attempts in doc/failures.md did not mend it, and it stays open in signoff/pending. At the crossings (run X2) the 1 us ramp takes 4.98 us at ss_hot_low, where after release the OTA's inputs stay 0.15 to 0.27 V apart while it slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us (a rerun of that case with its node voltages saved).
    * - D2
      - main, loop, dnl, iq, noise and rangesw held trim code 8 at every corner, while a tester ships each corner at its own 27 C code. At ff_hot the range switch then settles in 2.04 us, not 1.87, and the noise row was read at 58.6 uA and 30.8 uA instead of 40 uA.
      - benches judge the wrong part

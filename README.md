@@ -67,7 +67,7 @@ Every figure below comes from run S3, `signoff run signoff/needlebias.toml -j 8`
 | noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 7.72 | 7.70 | 6.86 | met, schematic, array extracted |
 | range_settle (stretch): settling after the range bit switches | 2 us | 1.88 | 1.81 | 2.04 | missed at ff_hot, schematic, array extracted |
 
-Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.14 us in the low range at code 0, run R1, doc/crossings.md), and 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T2, doc/trim_spread.md). Both misses stand in signoff/pending.
+Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.14 us in the low range at code 0, run R1, doc/crossings.md): the output's current rises 1.73% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L1, schematic, bench/blocks/line_dc.sp), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every row holds at the six crossings of the specification's ranges (run X2, array extracted, doc/crossings.md), the thinnest being the 1 us ramp at ss_hot_low, 4.98 us. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T2, doc/trim_spread.md).
 
 The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference, startup and ref_filter blocks, simulated with them.
 

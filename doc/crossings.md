@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow with cold, low supply and weak passives, and fast with hot, high supply and strong passives. The specification also asks that each block's shortest bench runs once at the crossings its ranges allow, outside CI. We run the whole-circuit benches startup, loop, main, comply and gm of signoff/needlebias.toml at six crossings, with the limits of the specification. The configuration is crossings/needlebias_crossings.toml. It is kept out of signoff/ because CI runs every configuration there.
+The sign-off corners pair slow with cold, low supply and weak passives, and fast with hot, high supply and strong passives. The specification also asks that each block's shortest bench runs once at the crossings its ranges allow, outside CI. We run the whole-circuit benches startup, startup_fast, loop, main, comply and gm of signoff/needlebias.toml at six crossings, with the limits of the specification. The configuration is crossings/needlebias_crossings.toml. It is kept out of signoff/ because CI runs every configuration there.
 
 ## Running
 
@@ -8,7 +8,7 @@ The sign-off corners pair slow with cold, low supply and weak passives, and fast
 make crossings
 ```
 
-`make crossings` runs `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/latest -j 2`, which takes about 3 minutes on two cores. signoff copies the cell netlists once at the start of a run, so every bench in one run sees the same circuit even while circuit/ is being edited. The run folder keeps those copies (netlists/), each bench's decks and logs (spec/BENCH/CORNER/), and spec/table.md and spec/values.csv.
+`make crossings` runs `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/latest -j 2`; run X2 of the same configuration took 6.5 minutes on eight cores. signoff copies the cell netlists once at the start of a run, so every bench in one run sees the same circuit even while circuit/ is being edited. The run folder keeps those copies (netlists/), each bench's decks and logs (spec/BENCH/CORNER/), and spec/table.md and spec/values.csv.
 
 ## Crossings
 
@@ -31,23 +31,26 @@ Every bench except comply first runs the production trim search at 27 C with the
 
 | Run | Command | Circuits |
 |---|---|---|
+| X2 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x2 -j 8`, 6.5 minutes on eight cores | commit 2b9f6ca, array extracted, CML loads, production trim |
 | X1 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x1 -j 6` | commit 59f6e18 |
 | C1 | the same configuration, out folder run1 | commit 5cbf0c7, the first whole circuit |
 
 ## Results
 
-Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, loop_polarity 1, main_corners at most 3%, compliance at most 2% at 175 uA, gm_trimmed 90 to 110 uS. Run X1, verdict SIGNOFF PASS:
+Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, loop_polarity 1, main_corners at most 3%, compliance at most 2% at 175 uA, gm_trimmed 90 to 110 uS, and the project's own startup_fast_ramp (1 us ramp) at most 5 us. Run X2, verdict SIGNOFF PASS:
 
-| Crossing | startup (us) | loop_pm (deg) | polarity | main_corners (%) | compliance (%) | gm (uS) |
-|---|---|---|---|---|---|---|
-| ss_hot_low | 3.278 | 83.95 | 1 | 0.065 | 1.862 | 97.85 |
-| ff_hot_low | 1.835 | 77.73 | 1 | 1.498 | 1.922 | 98.13 |
-| ss_cold_high | 4.644 | 84.40 | 1 | 0.032 | 1.727 | 102.53 |
-| ff_cold_high | 3.820 | 78.16 | 1 | 0.079 | 1.816 | 100.40 |
-| ss_cold_bcs | 1.802 | 78.80 | 1 | 0.055 | 1.680 (binding) | 101.97 |
-| ff_hot_wcs | 4.643 | 84.36 | 1 | 2.009 | 1.973 | 96.46 |
+| Crossing | startup (us) | startup, 1 us ramp (us) | loop_pm (deg) | polarity | main_corners (%) | compliance (%) | gm (uS) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | 1.701 | 4.981 | 83.06 | 1 | 0.328 | 1.859 | 96.07 |
+| ff_hot_low | 1.482 | 3.566 | 82.05 | 1 | 2.171 | 1.926 | 96.77 |
+| ss_cold_high | 3.354 | 2.321 | 95.93 | 1 | 0.309 | 1.727 | 100.80 |
+| ff_cold_high | 3.361 | 2.857 | 90.27 | 1 | 0.479 | 1.816 | 100.84 |
+| ss_cold_bcs | 1.336 | 2.394 | 80.33 | 1 | 0.243 | 1.680 (binding) | 100.47 |
+| ff_hot_wcs | 3.858 | 2.706 | 92.42 | 1 | 2.451 | 1.970 | 96.90 |
 
-Every row holds at every crossing. Start-up has the least margin at 1.32 V (4.64 us at ss_cold_high and ff_hot_wcs), because the figure counts from the moment the supply passes 1.08 V, 1.8 us before the 10 us ramp ends, and the reference filter then settles a step of about 9 mV in pg with its 0.8 us time constant. main_corners at ff_hot_wcs (2.01%) is the other thin one.
+Every row holds at every crossing. The thinnest is the 1 us ramp at ss_hot_low, 4.981 us, with all four of its cases between 4.67 and 4.98 us. There the start-up lets go with pg still 0.12 V above its final value, and the OTA, its inputs 0.15 to 0.27 V apart, slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us; the current then overshoots by 4% and settles. The OTA's tail current was not measured at each crossing; slow transistors at 1.08 V and 85 C, which starve the tail's PMOS source, with wcs capacitors on pg, are the likely reason this crossing is the slowest. The 10 us ramp at the same crossing takes 1.70 us, since pg follows the slower ramp. main_corners at ff_hot_wcs (2.45%) and compliance at ff_hot_wcs (1.97%, printed only) are the other thin ones.
+
+Run X1, on the circuits of commit 59f6e18, held every output at an ideal 0.6 V and every bench at trim code 8. Its slowest start-up was 4.64 us at ss_cold_high and ff_hot_wcs, and its main_corners 2.01% at ff_hot_wcs.
 
 ## Misses
 
@@ -65,4 +68,4 @@ At ss_cold the supply ends its ramp at 1.08 V, so every output has settled by th
 
 ## Not run here
 
-The dnl, match, iq, noise, rangesw and model benches, the block benches in bench/blocks/, mismatch samples and the extracted array were not run at the crossings. tt, ss_cold and ff_hot are in the sign-off run and not repeated here.
+The dnl, match, iq, noise, rangesw and model benches, the block benches in bench/blocks/ and mismatch samples were not run at the crossings. Since run X2 the array at the crossings is the extracted one, as in the sign-off run. tt, ss_cold and ff_hot are in the sign-off run and not repeated here.

@@ -79,7 +79,7 @@ Start-up is the last exit of every output current from its ±1% band, counted fr
 | 1 us, slowest case | 2.75 | 2.84 | 3.12 |
 | 100 us, slowest case (run R1) | 1.12 | 0 | 7.14 (missed) |
 
-On the 100 us ramp the supply goes on rising for 18 us after it passes 1.08 V at ff_hot, and the low range at code 0 moves 1.7% with it, because the CML tail rides the supply. That case stays open in signoff/pending (doc/failures.md). At ss_cold the ramp ends at 1.08 V, after every output has settled.
+On the 100 us ramp the supply goes on rising for 18 us after it passes 1.08 V at ff_hot, and the low range at code 0 moves with it, because the CML tail rides the supply. That case stays open in signoff/pending (doc/failures.md). Supply sensitivity, DC, with the CML load riding the supply, from 1.08 to 1.32 V at the production trim code (run L1, schematic; bench/blocks/line_dc.sp): 1.73% at ff_hot in the low range at code 0, 1.41 to 1.47% in the other three cases there, 1.72% at tt and 2.17% at ss_cold at code 0 in the low range. At ss_cold the ramp ends at 1.08 V, after every output has settled.
 
 The loop is measured with a Tian probe between the OTA's output and pg, at the corner's production code and at trim codes 0 and 15. Limit 55 degrees. The pole and zero are a two-pole, one-zero fit below ten times the crossover, a guide only. Since the ramp-balance network they are a close pair near 0.3 MHz.
 

@@ -100,7 +100,15 @@ Fix: an equal rppd and cap_cmim network from pg to A, so M1 takes the same curre
 
 ## Low range moving with the supply at ff_hot
 
-On the 100 us ramp at ff_hot the low range at code 0 settles 7.1 us after vdd passes 1.08 V (run R1, doc/crossings.md). The supply goes on rising for 18 us after that, and with a CML load the output node rides it (0.69 to 0.91 V). At code 0 the output's current then changes by 1.7% between 1.08 and 1.32 V. 1.26% of that is the base group, whose minimum-length cascodes have a gain of only about 11, and whose units sit at 0.14 V of VDS in weak inversion. The other 0.46% is the leakage of the 31 off cascodes, which rises with their drain voltage. This is not mended. A longer cascode leaks more in this kit, and a higher low-range VDS does not fit under nmir at ff_hot, so it needs a change of the sink and cas_bias that was not made here. It stays listed in signoff/pending.
+On the 100 us ramp at ff_hot the low range at code 0 settles 7.1 us after vdd passes 1.08 V (run R1, doc/crossings.md). The supply goes on rising for 18 us after that, and with a CML load the output node rides it (0.67 to 0.89 V). The output's current then rises by 1.73% between 1.08 and 1.32 V. Run L1 shows it: bench/blocks/line_dc.sp, a DC sweep of the supply with the CML loads, run through bench/blocks/corner.py at each corner's production trim code (3 at ff_hot, 8 at tt, 12 at ss_cold), as in `python3 bench/blocks/corner.py bench/blocks/line_dc.sp --corner ff_hot --set trim=3 --set hi=0 --set code=0`; the array is the schematic one there, which in DC is the same as the extracted one, whose extraction adds only capacitance. The unit drain of the base group rises by 16.8 mV: 7.5 mV of it is vcas, which follows the supply because cas_bias senses the unit current with an uncascoded copy whose drain sits one PMOS VSG below vdd, and the rest is the minimum-length cascode's gain of about 24. The 31 off cascodes leak 2.2% of the output at 1.08 V, and 0.44% of the change is that leakage rising with their drain: with the off cascodes taken out of a copy of the sink, code 0 moves by 1.29% for the same rise of the unit drain. So in this kit's models the 8 / 5 um units, in weak inversion at 85 C, still move by about 0.08% for each mV of drain voltage at 0.16 V. The other three cases at ff_hot move by 1.41 to 1.47%. At code 0 in the low range tt moves by 1.72% and ss_cold by 2.17% over the same span, but their supplies end at 1.2 and 1.08 V, so their own ramps cross half of it or none.
+
+Three attempts, each the same deck on a copy of the cells with one change, at ff_hot (run L1):
+
+1. Every cascode, the slice cascodes and the vcas diode at L 0.2 um. The leakage grew threefold, and the drain's rise fell only from 16.8 to 15.3 mV, because vcas still moves. Code 0 low range moved by 2.38%, worse.
+2. Thick-oxide sg13_hv_nmos output cascodes (3 / 0.45 um), with the slice cascodes and the vcas diode of the same kind and length (the deck then also loads the kit's thick-oxide corner library). The leakage falls a hundredfold and code 0 low range moves by 1.05%, but vcas must sit at 0.91 V at ff_hot and 0.97 V at ss_cold in the high range, which the PMOS copy of cas_bias cannot reach from 1.08 V: vcas then rises by 88 to 94 mV with the supply, and code 31 high range moves by 2.19% at ff_hot.
+3. A cascode on the cas_bias sense copy (4.8 / 0.13 um, gate at vcas, with a 0.15 / 10 um PMOS around it so that cas_bias cannot rest with no current), so that vcas holds still. vcas then rises by 2.2 mV, but code 0 low range still moves by 1.73%. The reference slices' unit drains had risen by 3.3 mV with vcas and now rise by 1.1 mV; a higher reference drain lowers nmir, so the rise of vcas had been taking away about as much as it added at the outputs.
+
+What is left is the output cascode's gain on a unit whose current follows its drain. A gain-boosted cascode on each output, with the groups switched at the unit drains below it, would raise the output resistance by the booster's gain. That is a change of the sink's architecture, which gets its own review, and it was not made here. The row stays listed in signoff/pending with its best figure.
 
 ## A DC sweep 15 to 50 times slower on the extracted array
 
