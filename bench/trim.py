@@ -8,9 +8,10 @@ from measure import MeasureError, read_columns
 
 # The tester sees G = 2 uA / dV at the replica's drain, which is gm plus the drain
 # conductances of the replica's two devices. K_REPLICA is G/gm - 1 of the replica (W 3.7 um,
-# L 2 um) in the whole circuit at 27 C and the corner's own code: 0.0307 at tt, 0.0306 at
-# ss_cold and 0.0312 at ff_hot, from the gm bench's search and its gm at 27 C.
-K_REPLICA = 0.0308
+# L 2 um) in the whole circuit at 27 C and the corner's own code: 0.0325 at tt, 0.0324 at
+# ss_cold and 0.0332 at ff_hot, from the gm bench's search and its gm at 27 C read from a
+# fresh operating point.
+K_REPLICA = 0.0327
 GM_TARGET = 100e-6
 FORCE = 1e-6
 CODES = 16

@@ -33,4 +33,19 @@ xcas4 nmir cas_hi r4 vss sg13_lv_nmos w=6u l=0.13u ng=1
 xcas5 nmir cas_hi r5 vss sg13_lv_nmos w=6u l=0.13u ng=1
 xcas6 nmir cas_hi r6 vss sg13_lv_nmos w=6u l=0.13u ng=1
 xcas7 nmir cas_hi r7 vss sg13_lv_nmos w=6u l=0.13u ng=1
+
+* range-step kick
+* In the high range two slices alone must lift nmir and its 60 to 70 pF of unit gates by about 0.1 V,
+* a 0.45 us time constant at ff_hot. On a rising hi a pulse of about 0.18 us (rppd into cap_cmim, then a NAND)
+* turns on a PMOS into nmir that brings most of that charge. 1 / 1.5 um left -6 to +9% of the step
+* at the three corners, where 1 / 1 um overshot by 33% at ss_cold.
+xdelay_r hi hi_late vss rppd w=0.5u l=200u b=0
+xdelay_c hi_late vss cap_cmim w=40u l=40u
+xlate_n late_n hi_late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlate_p late_n hi_late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand_n1 kick_n hi nand_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand_n2 nand_mid late_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand_p1 kick_n hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand_p2 kick_n late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xkick nmir kick_n vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1
 .ends reference

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in the needlebias architecture was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. A review of the first whole circuit (commit cc04761), made with simulations of its own benches at the three sign-off corners, added the cases D1 to D8. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
+The plan in the needlebias architecture was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. A review of the first whole circuit (commit cc04761), made with simulations of its own benches at the three sign-off corners, added the cases D1 to D8, and the crossing run X3 added D9. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -91,22 +91,22 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - With a 1 us supply ramp to 1.08 V at ss_cold the slowest output settles 5.18 us after vdd passes 1.08 V (5.33 us on a 0.5 us ramp). The start-up releases when nb passes 0.3 V, while pg is still moving, and the rest of the ramp lifts pgf through the 10 pF to 0.62 V against 0.45 V, which then relaxes through 80 kOhm.
      - blocks startup on fast ramps
      - An NMOS bypass from pg to pgf, closed while the start-up is active and let down slowly after release, so pgf follows pg until the loop has settled. On a 100 us ramp the Miller current into B held the core 0.5% low until the ramp ended, so an equal network from pg to A balances the branches.
-     - startup (10 us ramp, worst 3.12 us) and the project's row startup_fast_ramp (1 us ramp, worst 3.12 us) at every corner, run S3. The 100 us ramp runs in crossings/needlebias_ramps.toml outside CI: run R1 meets it at tt and ss_cold and misses at ff_hot (7.14 us, low range, code 0). The miss is the output's line sensitivity, 1.73% from 1.08 to 1.32 V with the CML load riding the supply (run L1, bench/blocks/line_dc.sp); three recorded attempts in doc/failures.md did not mend it, and it stays open in signoff/pending. At the crossings (run X2) the 1 us ramp takes 4.98 us at ss_hot_low, where after release the OTA's inputs stay 0.15 to 0.27 V apart while it slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us (a rerun of that case with its node voltages saved).
+     - startup (10 us ramp, worst 3.12 us) and the project's row startup_fast_ramp (1 us ramp, worst 3.12 us) at every corner, runs S3 and S6. The 100 us ramp runs in crossings/needlebias_ramps.toml outside CI: runs R1 and R2 meet it at tt and ss_cold and miss at ff_hot (7.13 us in run R2, low range, code 0). The miss is the output's line sensitivity, 1.73% from 1.08 to 1.32 V with the CML load riding the supply (run L1, bench/blocks/line_dc.sp); three recorded attempts in doc/failures.md did not mend it, and it stays open in signoff/pending. At the crossings (run X2) the 1 us ramp takes 4.98 us at ss_hot_low, where after release the OTA's inputs stay 0.15 to 0.27 V apart while it slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us (a rerun of that case with its node voltages saved).
    * - D2
      - main, loop, dnl, iq, noise and rangesw held trim code 8 at every corner, while a tester ships each corner at its own 27 C code. At ff_hot the range switch then settles in 2.04 us, not 1.87, and the noise row was read at 58.6 uA and 30.8 uA instead of 40 uA.
      - benches judge the wrong part
      - Every bench whose figure follows the core current runs the production trim search of bench/trim.py first (per mismatch sample in dnl and match) and prints its code. The noise bench reads the code nearest 40 uA in each range on the trimmed part and prints that current. The loop bench also runs trim codes 0 and 15 and reports the worst.
-     - every bench prints trim_code (8, 12 and 3 in run S3); the range switch at ff_hot now reads 2.04 us and stays in signoff/pending as a stretch miss; tests/test_bench_figures.py
+     - every bench prints trim_code (8, 13 and 3 in run S6, 8, 12 and 3 in run S3 before the trim target was corrected); the range switch at ff_hot read 2.04 us in run S3, and with the range-step kick in the reference block it settles in 1.13 to 1.17 us (run S6); tests/test_bench_figures.py
    * - D3
      - In 30 fixed-seed samples, 6 dies at ss_cold trim to code 15 (2 needing more) and 3 at ff_hot to code 0 (1 needing less). The conductance spreads with a sigma of about 3% before trim, mostly from the M1 to M2 threshold mismatch across 92 mV of I x R. The target G/gm of 1.0405 was also 0.4% high.
      - can block gm_trimmed on silicon
-     - M1, M2 and the replica NMOS at 3.7 / 2 um (four times the area), trim segments of 218 Ohm, the range recentred between the ss_cold and ff_hot codes, and a target G/gm of 1.0308. The OTA's offset moves gm by only 0.04% per mV, and the new load cut its systematic part from 4.2 to 0.7 mV.
+     - M1, M2 and the replica NMOS at 3.7 / 2 um (four times the area), trim segments of 218 Ohm, the range recentred between the ss_cold and ff_hot codes, and a target G/gm of 1.0308, since corrected to 1.0327 when the gm bench's own reading was found 0.2 to 0.3% high (doc/failures.md). The OTA's offset moves gm by only 0.04% per mV, and the new load cut its systematic part from 4.2 to 0.7 mV.
      - runs T1 and T2 (doc/trim_spread.md): no die of 30 at an end of the range at ss_cold or ff_hot; tests/test_trim_spread.py
    * - D4
      - output_match compared out0 with out3 only, so out1 and out2 were never judged.
      - row not tested as written
      - Sample n judges the pair (n - 1) mod 6 of the six pairs, so 30 samples judge every pair five times, and the sigma is taken over those 30 differences. The datasheet states it.
-     - match bench (sigma 0.46% in run S3); tests/test_bench_figures.py
+     - match bench (sigma 0.46% in run S3, 0.48% in run S6); tests/test_bench_figures.py
    * - D5
      - The 6.4 / 4 um OTA load ran at gm/ID 13 against the pair's weak inversion, and its noise at 1 MHz equalled the pair's (ratio 1.01, 0.39 at 1 kHz).
      - costs noise margin
@@ -127,3 +127,8 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - minor
      - The deck keeps each noise run's plot by name. Every block bench reaches the kit through $PDK_ROOT and loads its models itself, and bench/blocks/corner.py runs one at any sign-off corner.
      - every block bench under bench/blocks/ runs with plain ngspice
+   * - D9
+     - At the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs) the 1 us supply ramp takes 5.069 us, 69 ns over the project's row, once the corrected trim target moves that crossing from code 12 to 13 (4.98 us before, run X2). After release the OTA slews pg with the filter's 10 pF held on it by the bypass for about 3.5 us.
+     - misses a project row at one crossing, outside CI
+     - Not mended. Twice the OTA's tail source gave 3.37 us but the DC code sweep at tt then fell back to a transient operating point. Listed in signoff/pending.
+     - run X3 (doc/crossings.md)

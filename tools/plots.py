@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots at tt: output current against code, output noise, loop return ratio, start-up."""
+"""Datasheet plots: output current against code with the model, gm over temperature, noise, loop and start-up."""
 
 import re
 import subprocess
@@ -20,15 +20,21 @@ from measure import period_mean, read_columns, return_ratio  # noqa: E402
 
 CONFIG = "signoff/needlebias.toml"
 OUT = ROOT / "doc" / "plots"
-RUNS = {"noise": [], "loop": [], "startup": []}
+RUNS = {"noise": [], "loop": [], "startup": [], "model": [], "gm": []}
+GM_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def simulate(bench):
-    """Run one bench at tt through signoff and return its run folder."""
-    out = ROOT / "build" / "plots" / bench
-    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", "tt", "--out", str(out), *RUNS[bench]]
+def simulate(bench, corner="tt"):
+    """Run one bench at one corner through signoff and return its run folder."""
+    out = ROOT / "build" / "plots" / f"{bench}_{corner}"
+    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", corner, "--out", str(out), *RUNS[bench]]
     subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    return out / "spec" / bench / "tt"
+    # a row held at two temperatures runs the bench once for each, in CORNER_temp_T
+    folders = sorted(path for path in (out / "spec" / bench).glob(f"{corner}*")
+                     if path.name == corner or path.name.startswith(f"{corner}_temp_"))
+    if not folders:
+        raise SystemExit(f"signoff sim left no folder for {bench} at {corner}")
+    return folders[0]
 
 
 def trim_code(folder):
@@ -39,30 +45,49 @@ def trim_code(folder):
     return int(found[0])
 
 
-def caption(bench):
-    return "signoff sim " + " ".join([CONFIG, bench, "--corner", "tt", *RUNS[bench]])
+def caption(bench, corners=("tt",)):
+    command = " ".join(["signoff sim", CONFIG, bench, "--corner", "C" if len(corners) > 1 else corners[0], *RUNS[bench]])
+    return command + (f", for C in {' '.join(corners)}" if len(corners) > 1 else "")
 
 
-def finish(figure, bench, name):
+def finish(figure, bench, name, corners=("tt",)):
     """Name the run under the plot and write it to doc/plots."""
-    figure.text(0.01, 0.01, caption(bench), fontsize=6)
+    figure.text(0.01, 0.01, caption(bench, corners), fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(OUT / name, dpi=110)
 
 
 def plot_codes(folder):
-    curves = dnl.curves(read_columns(folder / "noise_codes.txt"))
+    curves = dnl.curves(read_columns(folder / "model_codes.txt"))
+    predicted = read_columns(folder / "model_curve.txt", 2)
     codes = np.arange(dnl.CODES)
     figure, axis = plt.subplots(figsize=(6, 4))
     for range_bit, label in ((0, "low range"), (1, "high range")):
-        axis.plot(codes, curves[(0, range_bit)] * 1e6, "o-", markersize=3, label=f"out0, {label}")
+        axis.plot(codes, curves[(0, range_bit)] * 1e6, "o", markersize=3, label=f"out0, {label}, transistors")
+        axis.plot(codes, predicted[:, range_bit] * 1e6, "-", linewidth=0.9, label=f"{label}, model")
         axis.plot(codes, (4 + codes) * 1.25 * (4 if range_bit else 1), "k:", linewidth=0.8)
     axis.set_xlabel("code")
     axis.set_ylabel("output current (uA)")
     axis.set_title(f"Output current at tt, trim code {trim_code(folder)} (dotted: nominal)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    finish(figure, "noise", "iout_vs_code.png")
+    finish(figure, "model", "iout_vs_code.png")
+
+
+def plot_gm(folders):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, folder in folders.items():
+        columns = read_columns(folder / "gm_temp.txt", 2)
+        axis.plot(columns[:, 0], columns[:, 1] * 1e6, "o-", markersize=3,
+                  label=f"{corner}, trim code {trim_code(folder)}")
+    for limit in (90, 110):
+        axis.axhline(limit, color="k", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("replica gm (uS)")
+    axis.set_title("Replica gm after the 27 C trim (dotted: 90 and 110 uS)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    finish(figure, "gm", "gm_vs_temp.png", tuple(folders))
 
 
 def plot_noise(folder):
@@ -121,9 +146,9 @@ def plot_startup(folder):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    noise = simulate("noise")
-    plot_codes(noise)
-    plot_noise(noise)
+    plot_codes(simulate("model"))
+    plot_gm({corner: simulate("gm", corner) for corner in GM_CORNERS})
+    plot_noise(simulate("noise"))
     plot_loop(simulate("loop"))
     plot_startup(simulate("startup"))
     return 0

@@ -60,6 +60,8 @@ CRITERIA = {
         {"devices": r"xlevel", "reason": "exactly M3, holds the copy's drain one VSG above vss"},
         {"devices": r"xcas[0-7]", "reason": "twice the output cascode, takes back VGS at 0.02 to 0.06 V of VDS"},
         {"devices": r"xinv[np]|xpass[np]|xpull", "label": "inverter, switches", "reason": "minimum logic and switches, no DC current"},
+        {"devices": r"xlate_[np]|xnand_[np][12]", "label": "kick pulse logic", "reason": "minimum logic, no DC current"},
+        {"devices": r"xkick", "reason": "tried at 1 / 1 um and 1 / 1.5 um on the rangesw bench, 1.5 um left -6 to +9 % of the step"},
     ],
     "cas_bias": [
         {"devices": r"xsense", "reason": "1.6 units of width at the unit's L, for about 2.3 uA low and 8.2 uA high"},

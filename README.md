@@ -24,13 +24,15 @@ The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.
 
 The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the pin gmtest, so a tester can force ±1 uA there and compute gm from the voltage change. The production trim does exactly this at 27 C, and every bench whose figure follows the core current trims the same way first.
 
-The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. During start-up a kick pulls the filtered node down and an NMOS bypass ties it to pg. The bypass stays closed after the start-up releases, and its gate is let down slowly by a small copy of the core current, so it opens 1 to 25 us later, once pg has settled. The reference branch takes a 10 uA copy from pgf, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
+The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. During start-up a kick pulls the filtered node down and an NMOS bypass ties it to pg. The bypass stays closed after the start-up releases, and its gate is let down slowly by a small copy of the core current, so it opens 1 to 25 us later, once pg has settled. The reference branch takes a 10 uA copy from pgf, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. nmir then has to rise by about 0.1 V with only two slices to lift the gates of 148 units, so a rising hi also fires a pulse of about 0.18 us (an rppd into a cap_cmim, and a NAND) that turns on a small PMOS into nmir and brings most of that charge. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
 
 The unit NMOS of the reference slices and the outputs form the drawn array, mirror_array (layout/mirror_array.py). It is a grid of 10 x 15 identical 8 / 5 um units in one orientation inside a ring of dummies, 112.7 x 125.6 um. Units are placed in point-symmetric pairs, so every group of two or more units has its centroid on the array's centre, and the four single units sit nearest the centre. Substrate ties to vss run below every row and at both sides. Each row has a Metal2 track for every drain net in it, and vertical Metal3 trunks join the rows. Every whole-circuit bench simulates this array as extracted by Magic.
 
 ![mirror_array layout](doc/plots/mirror_array_layout.png)
 
 The start-up senses nb. While the core is off it pulls pg down through a 5 uA device and injects about 30 uA into nmir, and it lets go of both once nb passes about 0.3 V, leaving 0.6 uA.
+
+A numpy and scipy model (model/needlebias_model.py) predicts every output's current against code and range, the trim code, the output-to-output and trim spreads and the output noise, from block simulations at the same corner. Its bench fits it and compares it with the whole circuit's transistors at every corner (doc/model.md).
 
 ## Ports
 
@@ -47,27 +49,30 @@ Inputs are CMOS levels of the same vdd. The pin gmtest is an addition to the por
 
 ## Results
 
-Every figure below comes from run S3, `signoff run signoff/needlebias.toml -j 8` on commit 99db4ee, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 12 and 3 at the three corners), and the outputs of the main, startup and rangesw benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF OPEN: every transistor row is met, and the model rows stand in signoff/pending. Run A1, `signoff run signoff/mirror_array.toml` on the same commit, ends in SIGNOFF PASS. doc/datasheet.md has the figures behind each row and the main curves.
+Every figure below comes from run S6, `signoff run signoff/needlebias.toml -j 8` on the commit that added the model, the range-step kick and the corrected trim target, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 13 and 3 at the three corners), and the outputs of the main, startup and rangesw benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF PASS, with both planted circuit faults caught. Run A1, `signoff run signoff/mirror_array.toml` on commit 99db4ee, whose array is unchanged since, ends in SIGNOFF PASS as well. doc/datasheet.md has the figures behind each row and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 96.73 to 100.85 | 96.07 to 100.20 | 96.96 to 100.84 | met, schematic |
-| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.174 | 0.196 | 0.140 | met, schematic, array extracted |
-| output_match: sigma of the output-to-output difference, code 12, low range, 30 samples | 1.0% | 0.46% | | | met, schematic, array extracted |
+| gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 96.62 to 100.57 | 98.12 to 102.23 | 96.84 to 100.84 | met, schematic |
+| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.204 | 0.226 | 0.160 | met, schematic, array extracted |
+| output_match: sigma of the output-to-output difference, code 12, low range, 30 samples | 1.0% | 0.48% | | | met, schematic, array extracted |
 | compliance: change from 0.3 to 1.0 V, code 31, high range | 2% | | 1.69% at 171.3 uA | | met, schematic, array extracted |
-| startup: last exit from ±1% after vdd passes 1.08 V on a 10 us ramp, slowest of four cases | 5 us | 2.67 | 1.77 | 3.12 | met, schematic, array extracted |
-| startup_fast_ramp (the project's own row): the same on a 1 us ramp | 5 us | 2.75 | 2.84 | 3.12 | met, schematic, array extracted |
+| startup: last exit from ±1% after vdd passes 1.08 V on a 10 us ramp, slowest of four cases | 5 us | 2.67 | 1.75 | 3.12 | met, schematic, array extracted |
+| startup_fast_ramp (the project's own row): the same on a 1 us ramp | 5 us | 2.75 | 2.82 | 3.12 | met, schematic, array extracted |
 | loop_pm: phase margin of the core loop, worst of trim codes 0, production and 15 | 55 deg | 86.4 | 84.6 | 86.1 | met, schematic, array extracted |
 | loop_polarity: the loop is negative | 1 | 1 | 1 | 1 | met, schematic, array extracted |
 | quiescent: supply current at code 31, high range | 90 uA | 59.56 | | | met, schematic, array extracted |
 | main_typical: worst error against (4 + code) x 1.25 uA x range | 5% | 3.08% | | | met, schematic, array extracted |
 | main_corners: worst error against the output's own code-12 current | 3% | 0.45% | 0.21% | 2.46% | met, schematic, array extracted |
 | array_dnl: DNL of the array alone, 20 mismatch samples (run A1) | 0.5 LSB | 0.166 | | | met, extracted |
-| model_curve, model_trim: model against the transistors | 1%, 1 code | | | | open, the model is not built yet |
-| noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 7.72 | 7.70 | 6.86 | met, schematic, array extracted |
-| range_settle (stretch): settling after the range bit switches | 2 us | 1.88 | 1.81 | 2.04 | missed at ff_hot, schematic, array extracted |
+| model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs | 1% | 0.010 | 0.015 | 0.029 | met, model against schematic, array extracted |
+| model_trim: the model's trim code against the sixteen-code sweep's | 1 code | 0 | 1 | 0 | met, model against schematic |
+| noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 7.72 | 7.85 | 6.86 | met, schematic, array extracted |
+| range_settle (stretch): settling after the range bit switches | 2 us | 1.17 | 1.14 | 1.13 | met, schematic, array extracted |
 
-Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.14 us in the low range at code 0, run R1, doc/crossings.md): the output's current rises 1.73% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L1, schematic, bench/blocks/line_dc.sp), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every row holds at the six crossings of the specification's ranges (run X2, array extracted, doc/crossings.md), the thinnest being the 1 us ramp at ss_hot_low, 4.98 us. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T2, doc/trim_spread.md).
+At ss_cold the model picks code 12 where the sixteen-code sweep picks 13. The target, 103.27 uS, lies only 0.15 uS above the midpoint of the sweep's G at codes 12 and 13 (101.94 and 104.29 uS), so an error of 0.15% in the model's ratio R(8) / R(t) is enough to tip it. The row allows one code.
+
+Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.13 us in the low range at code 0, run R2, doc/crossings.md): the output's current rises 1.73% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L1, schematic, bench/blocks/line_dc.sp), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every specification row holds at the six crossings of the specification's ranges (run X3, array extracted, doc/crossings.md), but the project's own 1 us ramp misses at ss_hot_low by 69 ns (5.069 us, design review case D9), which stands in signoff/pending. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T3, doc/trim_spread.md).
 
 The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference, startup and ref_filter blocks, simulated with them.
 
@@ -80,9 +85,9 @@ The specification's logic items (a self-checking bench around a logic model, a r
 | signoff/needlebias.toml | models | every row of signoff/needlebias.limits.toml (a locked copy) on the whole circuit, with the array extracted, and the project's own row startup_fast_ramp |
 | signoff/mirror_array.toml | analog | the drawn array alone: the kit's KLayout DRC, Magic extraction with netgen LVS, and array_dnl (signoff/mirror_array.limits.toml, locked) on the extracted netlist |
 
-Until the model exists the first run ends in SIGNOFF OPEN, with the open items in signoff/pending, which CI prints.
+Both end in SIGNOFF PASS. What is still open outside them stands in signoff/pending, which CI prints.
 
-The planted fault tests/faults/ota_inputs_swapped.patch swaps the OTA's inputs. The loop then latches, and the loop bench reads it as not negative (the return ratio at low frequency is below one), so the loop_polarity row fails. The planted layout fault tests/faults/drain_on_next_track.patch puts the drain via of one unit of group d0_4 on the track of d0_5, and LVS reports the two groups' widths as wrong.
+The planted fault tests/faults/ota_inputs_swapped.patch swaps the OTA's inputs. The loop then latches, and the loop bench reads it as not negative (the return ratio at low frequency is below one), so the loop_polarity row fails. The planted fault tests/faults/group_short_of_units.patch gives the group of code bit 3 seven units in the layout script's table, so that it is drawn with six, and the model then misses the transistors by 14.6% (model_curve). The planted layout fault tests/faults/drain_on_next_track.patch puts the drain via of one unit of group d0_4 on the track of d0_5, and LVS reports the two groups' widths as wrong.
 
 The specification asks for a script of our own that measures the latch-up rule LU.b and the wide-metal spacing rules. The sign-off command's DRC runs the kit's own decks, which hold both rules, so the project writes no second check of them (design review case R13). The array script meets LU.b by construction, with substrate ties below every row of units, so no N+ lies more than about 5 um from a tie, and the kit's deck finds no violation of either rule in the array.
 
@@ -94,13 +99,13 @@ The main job, the whole circuit at tt in one transient (start-up, then codes 0, 
 make main
 ```
 
-The tests, as CI runs them (pytest of the measurements, the gm/ID lookup and the trim solver, then the whole sign-off run):
+The tests, as CI runs them (pytest of the measurements, the model, the gm/ID lookup and the trim solver, then the whole sign-off run):
 
 ```
 make test
 ```
 
-`make gds` draws the array (build/gds/mirror_array.gds, remade on every run and never committed) and prints its placement map and the centroid offset of every group, and `make layout-plot` draws doc/plots/mirror_array_layout.png from it. `make sizes` sweeps the kit's sg13_lv_nmos and sg13_lv_pmos into gm/ID tables (tools/gmid.py, written to build/gmid/) and prints every transistor's size with its criterion (tools/size.py). `make plots` reruns the three benches behind the plots of doc/datasheet.md at tt.
+`make gds` draws the array (build/gds/mirror_array.gds, remade on every run and never committed) and prints its placement map and the centroid offset of every group, and `make layout-plot` draws doc/plots/mirror_array_layout.png from it. `make sizes` sweeps the kit's sg13_lv_nmos and sg13_lv_pmos into gm/ID tables (tools/gmid.py, written to build/gmid/) and prints every transistor's size with its criterion (tools/size.py). `make plots` reruns the benches behind the plots of doc/datasheet.md (model, noise, loop and startup at tt, and gm at tt, ss_cold and ff_hot).
 
 Three records run outside CI, each a configuration of its own: `make crossings` runs the whole-circuit benches at the crossings of the specification's ranges and `make ramps` the start-up on a 100 us supply ramp (both doc/crossings.md), and `make trim-spread` trims 30 mismatch samples at ss_cold and ff_hot (doc/trim_spread.md). The block benches under bench/blocks/ are plain ngspice decks, run from that folder (`ngspice -b ota_noise.sp`), or at another corner through `python3 bench/blocks/corner.py DECK --corner ff_hot`.
 
@@ -119,6 +124,7 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | compensation | Miller network from pg to B | the same network, and an equal one from pg to A | balances the two core branches while the supply ramps (design review D1) |
 | trim step | at most 2.5% of gm | 1.8 to 2.5% | unchanged in bound, widened from 1.6 to 2.2% so the range holds the mismatch spread (design review D3) |
 | vcas | a diode on a copy of the unit current | the same diode with an rppd in its source | spreads the unit VDS between the ranges (see above) |
+| range-step kick | none | a 0.18 us pulse into nmir on a rising hi | the two high-range slices alone took 1.8 to 2.0 us to settle nmir, against the 2 us stretch row |
 
 ## Files
 
@@ -130,5 +136,6 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | signoff/ | the two sign-off configurations, their locked limits, the pending list |
 | crossings/, records/ | configurations run outside CI: crossings, the 100 us ramp, the trim spread |
 | tools/ | gm/ID sweep, sizing printout, array netlist generator, trim spread summary, plots |
-| tests/ | pytest of the measurements, tests/faults/ the planted faults, tests/cases/ test inputs written here |
-| doc/ | datasheet, design review, design failures, crossings and ramps, trim spread |
+| model/ | the model of errors and noise (doc/model.md); bench/fit_model.py fits it to block simulations and compares it with the transistors |
+| tests/ | pytest of the measurements and the model, tests/faults/ the planted faults, tests/cases/ test inputs written here |
+| doc/ | datasheet, model, design review, design failures, crossings and ramps, trim spread |

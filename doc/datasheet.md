@@ -2,9 +2,9 @@
 
 needlebias holds a replica NMOS at gm = 100 uS over process, supply and temperature after one trim at 27 C, and sinks four programmable currents of (4 + code) x 1.25 uA (low range) or four times that (high range). The block diagram, ports and operation are in the README. This sheet gives the measured figures, the trim procedure and the main curves.
 
-Every figure here is from simulation in ngspice on the IHP SG13G2 models. The whole circuit is schematic with junction areas and estimated wire loads, except the unit array (mirror_array), which is drawn and simulated as extracted by Magic, with its wiring capacitance. We mark such figures "schematic, array extracted". None comes from the model, which is not built yet. Unless a row says otherwise the figures come from run S3, `signoff run signoff/needlebias.toml -j 8` on commit 99db4ee, and the array's own figures from run A1, `signoff run signoff/mirror_array.toml` on the same commit. Corners: tt (tt, 1.2 V, 27 C, typical rppd and MIM), ss_cold (ss, 1.08 V, 0 C, wcs), ff_hot (ff, 1.32 V, 85 C, bcs).
+Every figure here is from simulation in ngspice on the IHP SG13G2 models. The whole circuit is schematic with junction areas and estimated wire loads, except the unit array (mirror_array), which is drawn and simulated as extracted by Magic, with its wiring capacitance. We mark such figures "schematic, array extracted". Figures from the model are marked "model". Unless a row says otherwise the figures come from run S6, `signoff run signoff/needlebias.toml -j 8` on the commit that added the model, the range-step kick and the corrected trim target, and the array's own figures from run A1, `signoff run signoff/mirror_array.toml` on commit 99db4ee, whose array is unchanged since. Corners: tt (tt, 1.2 V, 27 C, typical rppd and MIM), ss_cold (ss, 1.08 V, 0 C, wcs), ff_hot (ff, 1.32 V, 85 C, bcs).
 
-Every bench trims the part first, with the production procedure below at the corner's process and passives and at 27 C, and then works at that code: 8 at tt, 12 at ss_cold and 3 at ff_hot. A mismatch sample is trimmed on its own. The main, startup and rangesw benches load each output with a CML pair of sg13_lv_nmos (16 / 0.5 um) with about 1 kOhm rppd loads to vdd, whose inputs sit 0.225 V under vdd behind 1 kOhm, one of them switching by ±75 mV at 4 MHz with 1 ns edges. Their figures average over whole data periods.
+Every bench trims the part first, with the production procedure below at the corner's process and passives and at 27 C, and then works at that code: 8 at tt, 13 at ss_cold and 3 at ff_hot. A mismatch sample is trimmed on its own. The main, startup and rangesw benches load each output with a CML pair of sg13_lv_nmos (16 / 0.5 um) with about 1 kOhm rppd loads to vdd, whose inputs sit 0.225 V under vdd behind 1 kOhm, one of them switching by ±75 mV at 4 MHz with 1 ns edges. Their figures average over whole data periods.
 
 ## Operating conditions
 
@@ -21,11 +21,11 @@ The trim code is chosen at 27 C by the production procedure, then held. Schemati
 
 | Corner | Trim code | 0 C (uS) | 27 C (uS) | 85 C (uS) |
 |---|---|---|---|---|
-| tt | 8 | 100.85 | 99.59 | 96.73 |
-| ss_cold process, rppd wcs | 12 | 100.20 | 98.95 | 96.07 |
-| ff_hot process, rppd bcs | 3 | 100.84 | 99.86 | 96.96 |
+| tt | 8 | 100.57 | 99.39 | 96.62 |
+| ss_cold process, rppd wcs | 13 | 102.23 | 101.00 | 98.12 |
+| ff_hot process, rppd bcs | 3 | 100.84 | 99.64 | 96.84 |
 
-Limit 90 to 110 uS. The sixteen codes span 37% of gm in steps of 1.8 to 2.5%, so the residual at 27 C is under 1.25%. Mismatch moves the conductance before trim with a sigma of 1.6 to 1.7% within a corner. In 30 fixed-seed samples at ss_cold and ff_hot every die finds its code inside the range, and every trimmed die holds 95.3 to 102.5 uS at 0 and 85 C (run T2, doc/trim_spread.md).
+Limit 90 to 110 uS. The sixteen codes span 37% of gm in steps of 1.8 to 2.5%, so the residual at 27 C is under 1.25%. Mismatch moves the conductance before trim with a sigma of 1.6 to 1.7% within a corner. In 30 fixed-seed samples at ss_cold and ff_hot every die finds its code inside the range, and every trimmed die holds 95.9 to 102.7 uS at 0 and 85 C (run T3, doc/trim_spread.md).
 
 ## Production trim
 
@@ -33,10 +33,12 @@ A tester sees only pins, and the output current depends on both R and the NMOS c
 
 1. Set the die to 27 C and vdd to its value in use. The outputs, codes and range may be in any state.
 2. For each trim code 0 to 15, force +1 uA and then -1 uA into gmtest and read its voltage each time.
-3. Take G = 2 uA / (V+ - V-). G is the replica's gm plus the drain conductances of its two devices, 3.08% of gm, so the target is G = 103.08 uS.
+3. Take G = 2 uA / (V+ - V-). G is the replica's gm plus the drain conductances of its two devices, 3.27% of gm, so the target is G = 103.27 uS.
 4. Keep the code whose G lies nearest the target (the lower code on a tie).
 
 bench/trim.py is this procedure, and every bench uses it.
+
+The model gives the same code from one measurement instead of sixteen. Read G at code 8 as in steps 1 to 3, scale it to every code by the trim network's resistances at the corner, G(t) = G(8) x R(8) / R(t), and keep the code nearest 103.27 uS. At tt, ss_cold and ff_hot this gives 8, 12 and 3, against 8, 13 and 3 from the sixteen-code sweep (model_trim, model against schematic, run S6). At ss_cold the target lies only 0.15% above the midpoint of the sweep's G at codes 12 and 13, so the model's small error in R(8) / R(t) tips it to the lower code. doc/model.md has the equations.
 
 ## Output currents
 
@@ -44,21 +46,21 @@ Output currents of out0 in the main bench's transient (means of the last microse
 
 | Code, range | Nominal (uA) | tt (uA) | ss_cold (uA) | ff_hot (uA) |
 |---|---|---|---|---|
-| 0, low | 5.00 | 4.877 | 4.315 | 6.437 |
-| 12, low | 20.00 | 19.471 | 17.224 | 25.132 |
-| 31, low | 43.75 | 42.542 | 37.605 | 54.713 |
-| 0, high | 20.00 | 19.442 | 17.255 | 24.821 |
-| 12, high | 80.00 | 77.637 | 68.900 | 98.608 |
-| 31, high | 175.00 | 169.609 | 150.504 | 215.330 |
+| 0, low | 5.00 | 4.877 | 4.480 | 6.437 |
+| 12, low | 20.00 | 19.471 | 17.883 | 25.132 |
+| 31, low | 43.75 | 42.542 | 39.046 | 54.713 |
+| 0, high | 20.00 | 19.442 | 17.914 | 24.821 |
+| 12, high | 80.00 | 77.637 | 71.533 | 98.609 |
+| 31, high | 175.00 | 169.609 | 156.254 | 215.333 |
 
-The core holds gm, not current, so the current follows mobility over the corners. Only the typical corner is held to the nominal current (main_typical). Every corner is held to its own code-12 low-range current, scaled by code and range (main_corners). The CML loads put the outputs between 0.54 and 0.77 V at tt, 0.38 and 0.60 V at ss_cold, and 0.69 and 0.96 V at ff_hot.
+The core holds gm, not current, so the current follows mobility over the corners. Only the typical corner is held to the nominal current (main_typical). Every corner is held to its own code-12 low-range current, scaled by code and range (main_corners). Averaged over each data period after 12 us, the CML loads hold the outputs between 0.56 and 0.74 V at tt, 0.40 and 0.57 V at ss_cold, and 0.71 and 0.92 V at ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
 | Worst error against nominal (%) | 5 (tt only) | 3.08 | | | schematic, array extracted |
 | Worst ratio error (%) | 3 | 0.45 | 0.21 | 2.46 | schematic, array extracted |
-| Worst DNL with mismatch, 20 samples a corner (LSB) | 0.5 | 0.174 | 0.196 | 0.140 | schematic, array extracted |
-| Output-to-output sigma at code 12, low range, 30 samples (%) | 1.0 | 0.46 | | | schematic, array extracted |
+| Worst DNL with mismatch, 20 samples a corner (LSB) | 0.5 | 0.204 | 0.226 | 0.160 | schematic, array extracted |
+| Output-to-output sigma at code 12, low range, 30 samples (%) | 1.0 | 0.48 | | | schematic, array extracted |
 | Compliance, code 31 high range, 0.3 to 1.0 V (%) | 2 (ss_cold) | | 1.69 at 171.3 uA | | schematic, array extracted |
 | DNL of the array alone, 20 samples (LSB), run A1 | 0.5 | 0.166 | | | extracted |
 
@@ -66,18 +68,33 @@ Each output-match sample is one die, trimmed at 27 C by the production procedure
 
 At ss_cold the highest trim code (15) gives 171.3 uA at code 31 in the high range, the nearest the trim can come to 175 uA, so the compliance figure is taken there. The array's own DNL drives the extracted array through the schematic reference slices and cascodes, with each group's drain held where its cascode puts it, and builds every code from the group currents. Only tt is sampled in run A1. `signoff sim signoff/mirror_array.toml array --corner ss_cold` (and ff_hot) on the same circuits, with 20 samples each, gave 0.179 LSB at ss_cold and 0.140 LSB at ff_hot.
 
+## Model
+
+The model (doc/model.md) builds each output's current as (4 + code) units plus the leakage of the off units, from block simulations of the reference, the mirror and the trim network at the same corner. It is compared with the whole circuit's code sweep at the production trim.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Kind |
+|---|---|---|---|---|---|
+| Worst error against the transistors, every code of both ranges and all four outputs (%) | 1 | 0.010 | 0.015 | 0.029 | model against schematic, array extracted |
+| Trim code against the sixteen-code sweep (codes) | 1 | 0 | 1 | 0 | model against schematic |
+| Output-to-output sigma at code 12, low range (%) | | 0.45 | 0.49 | 0.35 | model |
+| Sigma of G before trim (%) | | 1.68 | 1.64 | 1.70 | model |
+| Dies at an end of the trim range (%) | | 0.00 | 0.10 | 0.03 | model |
+| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | | 6.90 | 6.91 | 6.35 | model |
+
+The model's noise is 7 to 12% under the transistors' in the low range (7.72, 7.85 and 6.86 pA/rtHz) and within 3% in the high range.
+
 ## Start-up, loop and supply current
 
 Start-up is the last exit of every output current from its ±1% band, counted from the moment vdd passes 1.08 V on a ramp from 0 V, with each output averaged over one data period of its load. Limit 5 us. Schematic, array extracted.
 
 | Ramp, case | tt (us) | ss_cold (us) | ff_hot (us) |
 |---|---|---|---|
-| 10 us, hi 0, code 0 | 2.47 | 1.63 | 2.95 |
+| 10 us, hi 0, code 0 | 2.47 | 1.62 | 2.95 |
 | 10 us, hi 0, code 31 | 2.36 | 1.54 | 2.89 |
-| 10 us, hi 1, code 0 | 2.67 | 1.77 | 3.12 |
-| 10 us, hi 1, code 31 | 2.55 | 1.70 | 3.05 |
-| 1 us, slowest case | 2.75 | 2.84 | 3.12 |
-| 100 us, slowest case (run R1) | 1.12 | 0 | 7.14 (missed) |
+| 10 us, hi 1, code 0 | 2.67 | 1.75 | 3.12 |
+| 10 us, hi 1, code 31 | 2.55 | 1.69 | 3.05 |
+| 1 us, slowest case | 2.75 | 2.82 | 3.12 |
+| 100 us, slowest case (run R2) | 1.12 | 0 | 7.13 (missed) |
 
 On the 100 us ramp the supply goes on rising for 18 us after it passes 1.08 V at ff_hot, and the low range at code 0 moves with it, because the CML tail rides the supply. That case stays open in signoff/pending (doc/failures.md). Supply sensitivity, DC, with the CML load riding the supply, from 1.08 to 1.32 V at the production trim code (run L1, schematic; bench/blocks/line_dc.sp): 1.73% at ff_hot in the low range at code 0, 1.41 to 1.47% in the other three cases there, 1.72% at tt and 2.17% at ss_cold at code 0 in the low range. At ss_cold the ramp ends at 1.08 V, after every output has settled.
 
@@ -86,9 +103,9 @@ The loop is measured with a Tian probe between the OTA's output and pg, at the c
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Polarity | negative | negative | negative |
-| DC loop gain (dB) | 51.5 | 50.7 | 50.6 |
-| Unity-gain frequency (MHz) | 0.73 | 0.53 | 0.86 |
-| Phase margin at the production code (deg) | 90.6 | 90.6 | 87.6 |
+| DC loop gain (dB) | 51.5 | 50.5 | 50.6 |
+| Unity-gain frequency (MHz) | 0.73 | 0.54 | 0.86 |
+| Phase margin at the production code (deg) | 90.6 | 91.2 | 87.6 |
 | Phase margin, worst of codes 0, production and 15 (deg) | 86.4 | 84.6 | 86.1 |
 
 Supply current at tt, code 31, high range, outputs excluded: 59.56 uA (limit 90 uA).
@@ -97,11 +114,11 @@ Supply current at tt, code 31, high range, outputs excluded: 59.56 uA (limit 90 
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | 10 | 7.72 (code 29, 40.02 uA) | 7.70 (code 31, 37.79 uA) | 6.86 (code 22, 40.37 uA) |
-| Output noise at 1 MHz near 40 uA, high range (pA/rtHz) | 10 | 4.04 (code 4, 38.78 uA) | 4.20 (code 5, 38.88 uA) | 4.02 (code 3, 43.02 uA) |
-| Range-switch settling to 1%, worst of up and down (us) | 2 | 1.88 | 1.81 | 2.04 (missed) |
+| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | 10 | 7.72 (code 29, 40.02 uA) | 7.85 (code 31, 39.23 uA) | 6.86 (code 22, 40.37 uA) |
+| Output noise at 1 MHz near 40 uA, high range (pA/rtHz) | 10 | 4.04 (code 4, 38.78 uA) | 4.30 (code 5, 40.37 uA) | 4.02 (code 3, 43.02 uA) |
+| Range-switch settling to 1%, worst of up and down (us) | 2 | 1.17 | 1.14 | 1.13 |
 
-Noise is from .noise on the schematic with the array extracted, with the bench's own resistors noiseless, at the code whose current on the trimmed part lies nearest 40 uA. The range switch misses by 2% at ff_hot. The production code there is 3, which gives the reference less current to move the gate line nmir with than the code 8 of earlier runs. A stretch row gates nothing, and the miss stays in signoff/pending.
+Noise is from .noise on the schematic with the array extracted, with the bench's own resistors noiseless, at the code whose current on the trimmed part lies nearest 40 uA. After a step to the high range, the range-step kick brings most of the charge that nmir needs, so the outputs start within -6 to +9% of their final current and the rest settles with the gate line's time constant of about 0.45 us. Without the kick the step took 1.78 to 2.04 us (run S5).
 
 ## The drawn array
 
@@ -111,11 +128,15 @@ mirror_array holds the eight reference slices and the 4 x 35 output units, all 8
 
 ## Curves
 
-Output current against code at tt (out0, no mismatch), from the noise bench's code sweep, `signoff sim signoff/needlebias.toml noise --corner tt`:
+Output current against code at tt (out0, no mismatch), transistors and model, from `signoff sim signoff/needlebias.toml model --corner tt`:
 
 ![Output current against code](plots/iout_vs_code.png)
 
-Output noise against frequency at tt, from the same run:
+Replica gm against temperature after the 27 C trim, at each sign-off corner's process, supply and passives, from `signoff sim signoff/needlebias.toml gm --corner C` for C in tt, ss_cold and ff_hot:
+
+![Replica gm against temperature](plots/gm_vs_temp.png)
+
+Output noise against frequency at tt, from `signoff sim signoff/needlebias.toml noise --corner tt`:
 
 ![Output noise](plots/noise_tt.png)
 
@@ -127,4 +148,4 @@ Start-up at tt in the four cases, averaged over the loads' data period, from `si
 
 ![Start-up](plots/startup_tt.png)
 
-The plots are made by `make plots` (tools/plots.py) on commit 99db4ee, and the layout picture by `make layout-plot`.
+The plots are made by `make plots` (tools/plots.py) on the commit that added the model, and the layout picture by `make layout-plot`.

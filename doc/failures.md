@@ -78,7 +78,7 @@ Fix: the vcas diode has a 15 kOhm rppd in its source, so the unit VDS is 0.14 V 
 
 In 30 fixed-seed samples at ss_cold, 6 dies trimmed to code 15 and 2 of them needed more; at ff_hot 3 dies trimmed to code 0 and 1 needed less (run T0, doc/trim_spread.md). Before trim the replica's conductance spread with a sigma of about 3% within one corner, while the corner codes 13 and 2 left only two codes of room. Most of that spread was the threshold mismatch between M1 and the M2 units (1.92 / 1 um), which the loop turns into 0.9% of gm per mV. The target G/gm of 1.0405 was also about 0.4% high.
 
-Fix: M1, the M2 units and the replica's NMOS are 3.7 / 2 um, four times the gate area at the same gm/ID, and the trim segments are 218 Ohm, so the codes span 37% of gm with steps of at most 2.5%. The fixed part of R leaves about 6% beyond the ss_cold and ff_hot codes, and the target G/gm is 1.0308, read from the gm bench at the three corners. The spread is now 1.6 to 1.7%, and no die of 30 reaches an end of the range at either corner (runs T1 and T2).
+Fix: M1, the M2 units and the replica's NMOS are 3.7 / 2 um, four times the gate area at the same gm/ID, and the trim segments are 218 Ohm, so the codes span 37% of gm with steps of at most 2.5%. The fixed part of R leaves about 6% beyond the ss_cold and ff_hot codes, and the target G/gm is 1.0308, read from the gm bench at the three corners (since corrected to 1.0327, see the replica gm read high, below). The spread is now 1.6 to 1.7%, and no die of 30 reaches an end of the range at either corner (runs T1 and T2).
 
 ## Filter released before pg had settled
 
@@ -105,7 +105,7 @@ On the 100 us ramp at ff_hot the low range at code 0 settles 7.1 us after vdd pa
 Three attempts, each the same deck on a copy of the cells with one change, at ff_hot (run L1):
 
 1. Every cascode, the slice cascodes and the vcas diode at L 0.2 um. The leakage grew threefold, and the drain's rise fell only from 16.8 to 15.3 mV, because vcas still moves. Code 0 low range moved by 2.38%, worse.
-2. Thick-oxide sg13_hv_nmos output cascodes (3 / 0.45 um), with the slice cascodes and the vcas diode of the same kind and length (the deck then also loads the kit's thick-oxide corner library). The leakage falls a hundredfold and code 0 low range moves by 1.05%, but vcas must sit at 0.91 V at ff_hot and 0.97 V at ss_cold in the high range, which the PMOS copy of cas_bias cannot reach from 1.08 V: vcas then rises by 88 to 94 mV with the supply, and code 31 high range moves by 2.19% at ff_hot.
+2. Thick-oxide sg13_hv_nmos output cascodes (3 / 0.45 um), with the slice cascodes and the vcas diode of the same kind and length (the deck then also loads the kit's thick-oxide corner library). The leakage falls a hundredfold and code 0 low range moves by 1.05%, but vcas must sit at 0.91 V at ff_hot and 0.97 V at ss_cold in the high range, which the PMOS copy of cas_bias cannot reach from 1.08 V: vcas then rises by 88 to 94 mV with the supply, and code 31 high range moves by 2.19% at ff_hot. The specification also holds the circuits to sg13_lv devices, so this form would not stand even with the headroom.
 3. A cascode on the cas_bias sense copy (4.8 / 0.13 um, gate at vcas, with a 0.15 / 10 um PMOS around it so that cas_bias cannot rest with no current), so that vcas holds still. vcas then rises by 2.2 mV, but code 0 low range still moves by 1.73%. The reference slices' unit drains had risen by 3.3 mV with vcas and now rise by 1.1 mV; a higher reference drain lowers nmir, so the rise of vcas had been taking away about as much as it added at the outputs.
 
 What is left is the output cascode's gain on a unit whose current follows its drain. A gain-boosted cascode on each output, with the groups switched at the unit drains below it, would raise the output resistance by the booster's gain. That is a change of the sink's architecture, which gets its own review, and it was not made here. The row stays listed in signoff/pending with its best figure.
@@ -125,3 +125,25 @@ The main bench with CML loads took 2.5 minutes a corner at a 100 ns data period,
 In the first whole run with the new OTA and filter, the dnl bench's code sweep of one sample at ss_cold ran for over 13 minutes, with every point in gmin stepping, and a variant with fewer gmin steps failed to find the operating point at all. The circuit now has nodes that carry only tens of nA, such as the bypass gate of ref_filter and its let-down bias.
 
 Fix: the sweep runs with rshunt = 10 GOhm from every node to ground. That sample then takes 44 s, and the currents move by under 0.06%.
+
+## Model noise 30% high
+
+The first fit of the model gave 10.0 pA/rtHz at 1 MHz near 40 uA at tt, against 7.72 from the noise bench. It mirrored the reference side's noise to the output at its DC gain, but the gate line nmir, with the gates of all 148 units on it and only the slices' diodes to drive it, puts a pole near 1 MHz.
+
+Fix: the mirror block also runs a small-signal analysis at code 12 in each range, and the model scales the reference side by the mirror's gain at 1 MHz against its gain at DC (0.65 in the low range and 0.38 in the high range at tt). The model now reads 6.90 pA/rtHz, 11% under the transistors.
+
+## A bench that shadowed the model
+
+The model's command bench was first called bench/model.py. The tests put bench/ first on the path, so `import model` found the bench, which then imported itself half loaded. It is now bench/fit_model.py.
+
+## Replica gm read 0.2 to 0.3% high
+
+The gm bench read the replica's gm at the middle point of a DC sweep of the forced current from -1 to +1 uA. A sweep point starts from the one before it, and at ngspice's default reltol its solution kept about 0.4 mV of error at gmtest. The gm read there was 0.28% above that of a fresh operating point at 0 C and 0.21% above at 27 C, and the trim target G/gm = 1.0308 had been taken from it. The trim search's conductances are not affected: with reltol = 1e-6 they move by under 0.05%.
+
+Fix: gm is read from a fresh operating point, which agrees with reltol = 1e-6 to the printed digit. G/gm is then 1.0325 at tt, 1.0324 at ss_cold and 1.0332 at ff_hot, so the target is now 1.0327 (103.27 uS). With it ss_cold trims to code 13 instead of 12, which leaves that die 1.0% above 100 uS at 27 C instead of 1.3% below it.
+
+## Range switch settling in 2.04 us at ff_hot
+
+After a step to the high range two slices alone must lift nmir, with its 60 to 70 pF of unit gates, by about 0.1 V. That is a time constant of about 0.45 us at ff_hot, and the outputs started 68% low, so the 1% settling took 1.78 to 2.04 us over the three corners, against the 2 us stretch limit.
+
+Fix: a range-step kick in the reference block. A rising hi, delayed by an rppd into a cap_cmim and taken through a NAND, gives a pulse of about 0.18 us that turns on a 1 / 1.5 um PMOS into nmir. The outputs then start within -6 to +9% of their final current, and settle in 1.13 to 1.17 us. Two forms failed on the way. A copy of the reference PMOS on pgf, switched into nmir, coupled the switching into pgf, whose filter then took 0.8 us to recover, and a wider copy gave less charge, not more. A 1 / 1 um PMOS overshot by 32% at tt and ss_cold.
