@@ -130,5 +130,5 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
    * - D9
      - At the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs) the 1 us supply ramp takes 5.069 us, 69 ns over the project's row, once the corrected trim target moves that crossing from code 12 to 13 (4.98 us before, run X2). After release the OTA slews pg with the filter's 10 pF held on it by the bypass for about 3.5 us.
      - misses a project row at one crossing, outside CI
-     - Not mended. Twice the OTA's tail source gave 3.37 us but the DC code sweep at tt then fell back to a transient operating point. Listed in signoff/pending.
+     - Not mended. Twice the OTA's tail source gave 3.37 us, but the DC code sweep then fell back to a transient operating point at tt and ran for over 5 minutes at ss_cold. Listed in signoff/pending.
      - run X3 (doc/crossings.md)

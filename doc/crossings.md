@@ -51,7 +51,7 @@ Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, l
 
 Every specification row holds at every crossing. The project's own 1 us ramp misses at ss_hot_low by 69 ns, with all four of its cases between 4.77 and 5.07 us. Run X2 gave 4.98 us there at trim code 12. The corrected trim target moves that crossing to code 13, and every case grew by about 0.09 us. In that case's waveform from run X2, the start-up lets go with pg still 0.12 V above its final value, and the OTA, its inputs 0.15 to 0.27 V apart, slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us; the current then overshoots by 4% and settles. The OTA's tail current was not measured at each crossing; slow transistors at 1.08 V and 85 C, which starve the tail's PMOS source, with wcs capacitors on pg, are the likely reason this crossing is the slowest. The 10 us ramp at the same crossing takes 1.79 us, since pg follows the slower ramp. The miss is design review case D9 and stands in signoff/pending. main_corners at ff_hot_wcs (2.45%) and compliance at ff_hot_wcs (1.97%, printed only) are the other thin ones.
 
-One attempt so far, on a copy of the circuits: twice the width of the OTA's tail source (1.2 / 10 um) gave 3.37 us at ss_hot_low, and the OTA still sources current into a low pg at the three sign-off corners (bench/blocks/ota_tail.sp), with a phase margin of 93 to 96 degrees. But the noise bench's DC code sweep at tt then needed ngspice's transient fallback for its operating point, which the benches refuse, so it was not taken.
+One attempt so far, on a copy of the circuits: twice the width of the OTA's tail source (1.2 / 10 um) gave 3.37 us at ss_hot_low, and the OTA still sources current into a low pg at the three sign-off corners (bench/blocks/ota_tail.sp), with a phase margin of 93 to 96 degrees. But the noise bench's DC code sweep at tt then needed ngspice's transient fallback for its operating point, which the benches refuse, and at ss_cold it ran for over 5 minutes before it was stopped, so the change was not taken.
 
 Run X2, on the circuits of commit 2b9f6ca, met every row, with the 1 us ramp at ss_hot_low at 4.98 us.
 
