@@ -27,9 +27,9 @@ NOISE_CURRENT = 40e-6
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 
-def trim_pins(trim_code, prefix=""):
+def trim_pins(trim_code):
     """Trim pins tied to vdd or ground through 1 kOhm."""
-    return [f"r{prefix}trim_{bit} {'vdd' if level else '0'} {prefix}trim_{bit} {runner.INPUT_OHM:g} noisy=0"
+    return [f"rtrim_{bit} {'vdd' if level else '0'} trim_{bit} {runner.INPUT_OHM:g} noisy=0"
             for bit, level in enumerate(trim.bits(trim_code))]
 
 
@@ -179,7 +179,7 @@ def trim_network(netlist_text):
 def trim_deck(corner, current, name):
     """Resistance of the trim network at every code, carrying the core's current, at 27 C."""
     sources, _ = trim.search_lines(corner.vdd)
-    lines = [f"* needlebias trim network", f".include {corner.header}"]
+    lines = ["* needlebias trim network", f".include {corner.header}"]
     lines += trim_network(Path(corner.netlist).read_text())
     lines += sources
     lines += [f"rtrim_{bit} trim_{bit}_src trim_{bit} {runner.INPUT_OHM:g}" for bit in range(trim.BITS)]
@@ -270,10 +270,9 @@ def unit_noise_deck(corner, gate, drain, name):
     return lines
 
 
-def simulate(lines, name, corner, count=None, dc=True):
+def simulate(lines, name, corner, count=None):
     log = runner.run(lines, name, corner.folder)
-    if dc:
-        runner.check_operating_point(log, f"the {name} block")
+    runner.check_operating_point(log, f"the {name} block")
     return read_columns(corner.folder / f"{name}.txt", count)
 
 
@@ -294,9 +293,8 @@ def main():
         points = mirror_points(simulate(mirror_deck(corner, i_feed, "mirror"), "mirror", corner))
         mirror = model.mirror_from_block({hi: points[(31, hi)][0] for hi in (0, 1)},
                                          {hi: points[(0, hi)][0] for hi in (0, 1)})
-        mirror = model.Mirror(
-            i_unit=tuple(mirror.i_unit[hi] * float(np.interp(points[(31, hi)][1], nmir, i_ref)) / i_feed for hi in (0, 1)),
-            i_leak=mirror.i_leak)
+        mirror = model.rescale_units(mirror, {hi: float(np.interp(points[(31, hi)][1], nmir, i_ref)) / i_feed
+                                              for hi in (0, 1)})
 
         # trim network
         resistances = trim_resistances(simulate(trim_deck(corner, i_feed, "trim_network"), "trim_network", corner, 2), i_feed)
@@ -325,6 +323,8 @@ def main():
         model_code = model.production_trim_code(conductances[MEASURED_CODE], MEASURED_CODE, resistances, goal)
         g_nominal = model.trim_conductances(conductances[MEASURED_CODE], MEASURED_CODE, resistances)
         probabilities = model.code_probabilities(g_nominal, goal, sigma_g)
+        end_share = model.end_share(probabilities)
+        code_mean, code_sigma = model.code_moments(probabilities)
         noise_codes = {hi: int(np.argmin(np.abs(predicted[hi] - NOISE_CURRENT))) for hi in (0, 1)}
         noise_by_range = {hi: model.output_noise(code, hi, tuple(unit_noise), i_ref_noise, gains[hi])
                           for hi, code in noise_codes.items()}
@@ -344,11 +344,9 @@ def main():
     print(f"unit_sigma_pct = {100 * sigma_unit:.4f}")
     print(f"match_sigma_pct = {model.match_sigma_pct(sigma_unit, MATCH_CODE):.4f}")
     print(f"g_sigma_pct = {100 * sigma_g:.4f}")
-    print(f"end_share_pct = {100 * model.end_share(probabilities):.4f}")
-    codes = np.arange(trim.CODES)
-    code_mean = float(np.sum(codes * probabilities))
+    print(f"end_share_pct = {100 * end_share:.4f}")
     print(f"code_mean = {code_mean:.3f}")
-    print(f"code_sigma = {math.sqrt(float(np.sum((codes - code_mean) ** 2 * probabilities))):.3f}")
+    print(f"code_sigma = {code_sigma:.3f}")
     for hi, code in noise_codes.items():
         label = "hi" if hi else "lo"
         print(f"rolloff_{label} = {gains[hi]:.4f}")

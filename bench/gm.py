@@ -9,20 +9,21 @@ import trim
 from measure import MeasureError
 
 
+def replica_deck(corner, code, title, control):
+    """The whole circuit at the trim code with gmtest left open, and the given control lines."""
+    lines = runner.head(title, corner)
+    lines += runner.static_drive(runner.code_levels(12, 0, code), corner.vdd)
+    return lines + ["itest 0 gmtest dc 0", runner.dut_line(), ".control", "set num_threads=1", *control, ".endc"]
+
+
 def replica_gm(corner, code):
     """Replica gm (S) at the corner temperature with the given trim code.
 
     gm is read from a fresh operating point. The middle point of a sweep from -1 uA kept
     0.4 mV of gmtest's convergence error at the default reltol and read gm 0.2 to 0.3% high."""
     probe = runner.replica_probe(corner.netlist.read_text())
-    lines = runner.head("needlebias replica gm", corner)
-    lines += runner.static_drive(runner.code_levels(12, 0, code), corner.vdd)
-    lines += ["itest 0 gmtest dc 0", runner.dut_line(),
-              ".control", "set num_threads=1", f"save v(gmtest) {probe}",
-              "op",
-              f"let gmrep = {probe}",
-              "echo replicagm $&gmrep",
-              ".endc"]
+    lines = replica_deck(corner, code, "needlebias replica gm",
+                         [f"save v(gmtest) {probe}", "op", f"let gmrep = {probe}", "echo replicagm $&gmrep"])
     log = runner.run(lines, "replica_gm", corner.folder)
     runner.check_operating_point(log, "the gm run")
     temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)]
@@ -41,17 +42,14 @@ def gm_over_temperature(corner, code, name="gm_temp"):
     replica 0.3% off the gm run at the same temperature."""
     probe = runner.replica_probe(corner.netlist.read_text())
     temperatures = sorted(set(range(0, 90, 5)) | {27})
-    lines = runner.head("needlebias replica gm over temperature", corner)
-    lines += runner.static_drive(runner.code_levels(12, 0, code), corner.vdd)
-    lines += ["itest 0 gmtest dc 0", runner.dut_line(),
-              ".control", "set num_threads=1", f"save {probe}",
-              f"foreach temperature {' '.join(str(value) for value in temperatures)}",
-              "  option temp=$temperature",
-              "  op",
-              f"  let gmrep = {probe}",
-              "  echo gmtemp $temperature $&gmrep",
-              "end",
-              ".endc"]
+    lines = replica_deck(corner, code, "needlebias replica gm over temperature",
+                         [f"save {probe}",
+                          f"foreach temperature {' '.join(str(value) for value in temperatures)}",
+                          "  option temp=$temperature",
+                          "  op",
+                          f"  let gmrep = {probe}",
+                          "  echo gmtemp $temperature $&gmrep",
+                          "end"])
     log = runner.run(lines, name, corner.folder)
     runner.check_operating_point(log, "the gm runs over temperature")
     found = [(float(value), float(gm)) for value, gm in re.findall(r"(?m)^gmtemp (\S+) (\S+)\s*$", log)]

@@ -112,6 +112,15 @@ def mirror_from_block(all_on, base_only):
     return Mirror(tuple(units), tuple(leaks))
 
 
+def rescale_units(mirror, factors):
+    """The mirror with each range's unit current scaled, as when the reference current at that
+    range's own nmir differs from the one that fed the block (factors by range bit)."""
+    scale = _by_range(factors, "factors")
+    if any(value <= 0 for value in scale):
+        raise ModelError("a unit current scale is not positive")
+    return Mirror(tuple(unit * value for unit, value in zip(mirror.i_unit, scale)), mirror.i_leak)
+
+
 def output_current(mirror, code, hi):
     code = _whole(code, "code", CODES)
     hi = _range_bit(hi)
@@ -245,3 +254,12 @@ def end_share(probabilities):
     if abs(shares.sum() - 1) > 1e-9:
         raise ModelError(f"the probabilities sum to {shares.sum():.12g}, not 1")
     return float(shares[0] + shares[-1])
+
+
+def code_moments(probabilities):
+    """Mean and sigma of the trim code over the dies."""
+    end_share(probabilities)
+    shares = np.asarray(probabilities, dtype=float)
+    codes = np.arange(TRIM_CODES)
+    mean = float(np.sum(codes * shares))
+    return mean, math.sqrt(float(np.sum((codes - mean) ** 2 * shares)))

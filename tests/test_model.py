@@ -270,3 +270,24 @@ def test_end_share_known_answer_and_bad_sums():
     for values in (shares * 0.9, shares[:15], np.where(shares == 0.6, -0.6, shares) + 1.2 / 16):
         with pytest.raises(ModelError):
             model.end_share(values)
+
+
+def test_rescale_units_by_range():
+    mirror = model.Mirror((1e-6, 4e-6), (1e-9, 2e-9))
+    scaled = model.rescale_units(mirror, {0: 1.02, 1: 0.5})
+    assert scaled.i_unit == pytest.approx((1.02e-6, 2e-6))
+    assert scaled.i_leak == mirror.i_leak
+    for factors in ({0: 1.0}, {0: 1.0, 1: 0.0}, {0: math.nan, 1: 1.0}):
+        with pytest.raises(ModelError):
+            model.rescale_units(mirror, factors)
+
+
+def test_code_moments_known_answer():
+    shares = np.zeros(16)
+    shares[[3, 5]] = 0.5
+    assert model.code_moments(shares) == pytest.approx((4.0, 1.0))
+    shares = np.zeros(16)
+    shares[[12, 2]] = [0.75, 0.25]
+    assert model.code_moments(shares) == pytest.approx((9.5, math.sqrt(18.75)))
+    with pytest.raises(ModelError):
+        model.code_moments(np.full(16, 0.1))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots: output current against code with the model, gm over temperature, noise, loop and start-up."""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,18 +15,17 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import dnl  # noqa: E402
 import runner  # noqa: E402
-from measure import period_mean, read_columns, return_ratio  # noqa: E402
+from measure import figures_from_log, period_mean, read_columns, return_ratio  # noqa: E402
 
 CONFIG = "signoff/needlebias.toml"
 OUT = ROOT / "doc" / "plots"
-RUNS = {"noise": [], "loop": [], "startup": [], "model": [], "gm": []}
 GM_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def simulate(bench, corner="tt"):
     """Run one bench at one corner through signoff and return its run folder."""
     out = ROOT / "build" / "plots" / f"{bench}_{corner}"
-    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", corner, "--out", str(out), *RUNS[bench]]
+    command = ["signoff", "sim", "-j", "2", CONFIG, bench, "--corner", corner, "--out", str(out)]
     subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     # a row held at two temperatures runs the bench once for each, in CORNER_temp_T
     folders = sorted(path for path in (out / "spec" / bench).glob(f"{corner}*")
@@ -39,14 +37,14 @@ def simulate(bench, corner="tt"):
 
 def trim_code(folder):
     """The production trim code that the bench found and printed."""
-    found = re.findall(r"(?m)^trim_code = (\d+)\s*$", (folder / "command.log").read_text())
-    if len(found) != 1:
+    found = figures_from_log((folder / "command.log").read_text()).get("trim_code", [])
+    if len(found) != 1 or not found[0].is_integer():
         raise SystemExit(f"{folder}: expected one trim_code line")
     return int(found[0])
 
 
 def caption(bench, corners=("tt",)):
-    command = " ".join(["signoff sim", CONFIG, bench, "--corner", "C" if len(corners) > 1 else corners[0], *RUNS[bench]])
+    command = " ".join(["signoff sim", CONFIG, bench, "--corner", "C" if len(corners) > 1 else corners[0]])
     return command + (f", for C in {' '.join(corners)}" if len(corners) > 1 else "")
 
 
