@@ -34,6 +34,7 @@ pytest:
 signoff: netlists gds
 	signoff run $(CONFIG)
 	signoff run signoff/mirror_array.toml
+	signoff run signoff/needlebias_ss_hot_low.toml
 
 test: pytest signoff
 

@@ -42,9 +42,9 @@ def reference_deck(corner, trim_code, name):
     lines = runner.head("needlebias reference block", corner)
     lines += [f"vsupply vdd 0 {corner.vdd:g}", *trim_pins(trim_code),
               "xcore vdd 0 pg nb b trim_0 trim_1 trim_2 trim_3 core",
-              "xota vdd 0 b nb pg pg b ota",
+              "xota vdd 0 b nb pg pg b bypass ota",
               "xstartup vdd 0 nb pg nmir release startup",
-              "xfilter vdd 0 pg pgf release ref_filter",
+              "xfilter vdd 0 pg pgf release bypass ref_filter",
               "xreplica vdd 0 pg gmtest replica",
               "xreference vdd 0 pgf 0 nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference",
               "xcas_bias vdd 0 nmir vcas cas_bias"]
@@ -239,7 +239,7 @@ def core_spread_deck(corner, trim_code, name):
     lines += trim_pins(trim_code)
     for copy in range(CORE_COPIES):
         lines += [f"xcore{copy} vdd 0 pg{copy} nb{copy} b{copy} trim_0 trim_1 trim_2 trim_3 core",
-                  f"xota{copy} vdd 0 b{copy} nb{copy} pg{copy} pg{copy} b{copy} ota",
+                  f"xota{copy} vdd 0 b{copy} nb{copy} pg{copy} pg{copy} b{copy} 0 ota",
                   f"xstartup{copy} vdd 0 nb{copy} pg{copy} nmir release{copy} startup",
                   f"xreplica{copy} vdd 0 pg{copy} gmtest{copy} replica",
                   f"bforce{copy} 0 gmtest{copy} i = {trim.FORCE:g} * v(force)"]

@@ -32,8 +32,8 @@ def probe_copy(top_text):
     for line in match[2].splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1].lower() == "ota":
-            # ota ports: vdd vss inp inn out pg cm; out is the fifth
-            if len(words) != 9 or words[5].lower() != "pg":
+            # ota ports: vdd vss inp inn out pg cm boost; out is the fifth
+            if len(words) != 10 or words[5].lower() != "pg":
                 raise MeasureError("the OTA's output is not on pg")
             words[5] = "probe_a"
             line = " ".join(words)

@@ -8,9 +8,9 @@
 
 * core loop
 xcore vdd vss pg nb b trim_0 trim_1 trim_2 trim_3 core
-xota vdd vss b nb pg pg b ota
+xota vdd vss b nb pg pg b bypass ota
 xstartup vdd vss nb pg nmir release startup
-xfilter vdd vss pg pgf release ref_filter
+xfilter vdd vss pg pgf release bypass ref_filter
 xreplica vdd vss pg gmtest replica
 
 * reference side

@@ -1,5 +1,5 @@
 * loop OTA, NMOS pair with Miller compensation across M4
-.subckt ota vdd vss inp inn out pg cm
+.subckt ota vdd vss inp inn out pg cm boost
 
 * tail bias
 * The tail diode is fed by a long PMOS with its gate at vss rather than by a copy on pg, so the
@@ -11,6 +11,26 @@ xm_tail_source nt vss vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1
 * gm/ID near 25 at 1.9 uA, so the tail saturates near 0.12 V
 xm_tail_diode nt nt vss vss sg13_lv_nmos w=8u l=1u ng=1
 xm_tail tail nt vss vss sg13_lv_nmos w=8u l=1u ng=1
+
+* start-up pair
+* While the filter's bypass holds its 10 pF on pg (port boost high, 1 to 25 us after release),
+* a second NMOS pair on the same inputs, with its own tail and load, pulls on pg as well, so
+* the slew on pg doubles. On a 1 us ramp at ss, 85 C, 1.08 V one pair slewed pg for 3.5 us.
+* It is a whole OTA of its own, so its offset stays its own (-0.04 to +0.07 % of the core
+* current when held on) and it fades as one when the bypass gate falls. Extra tail current in
+* the main pair would drop the load's diode side and shift the outputs by up to 0.5 %.
+* a copy of the tail, on the tail diode
+xm_boost_tail tail_boost nt vss vss sg13_lv_nmos w=8u l=1u ng=1
+* The switch is in the tail, at the lowest voltage, so it is off with the bypass gate at vss,
+* and 2 / 0.5 um drops 1.5 to 3.2 mV with the gate at vdd.
+xm_boost_switch tail_switch boost tail_boost vss sg13_lv_nmos w=2u l=0.5u ng=1
+* exactly the main pair
+xm_boost_inp mirror_boost inp tail_switch vss sg13_lv_nmos w=10u l=1u ng=1
+xm_boost_inn out inn tail_switch vss sg13_lv_nmos w=10u l=1u ng=1
+* Near M3's current density (1 uA in 0.8 / 2 um against 10 uA in 8 / 2 um), so the diode side
+* sits near pg (-37 to +121 mV over the corners and crossings) and both drains see about the same VSD
+xm_boost_load_diode mirror_boost mirror_boost vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+xm_boost_load out mirror_boost vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
 
 * input pair
 * 1 uA each in weak inversion (28 uS), so VGS sits about 0.2 V below the core's drains

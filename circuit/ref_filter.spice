@@ -1,5 +1,5 @@
 * low-pass between pg and the reference PMOS gate, bypassed during start-up
-.subckt ref_filter vdd vss pg pgf release
+.subckt ref_filter vdd vss pg pgf release gate
 
 * series resistor
 * rppd 0.5 / 155 um, about 80 kOhm, so the pole sits near 0.2 MHz with the capacitor below
@@ -31,6 +31,8 @@ xm_hold stack kick pg vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * and at ss_cold). It opens slowly, so its channel charge drains to pg rather than onto pgf.
 * The capacitor returns to vdd because release can come at 0.5 V of a slow ramp, and the gate
 * must keep rising with pg.
+* The gate is also a port: while it is high it switches on the OTA's start-up pair, which
+* helps slew pg with this filter's capacitor on it.
 xm_gate_set gate release vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm_bias_copy bias pg vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1
 xm_bias_diode bias bias vss vss sg13_lv_nmos w=0.3u l=4u ng=1

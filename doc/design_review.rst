@@ -56,7 +56,7 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - A model reading only the unit sigma, trim step and noise densities cannot follow the unit current, which moves 15 to 40% over the corners.
      - blocks model_curve
      - The model also reads the unit current in each range and the range ratio.
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench at every corner (model_curve, model_trim)
    * - R10
      - The noise budget missed the units' shot-noise floor and the core's own noise mirrored by four.
      - stretch row missed about 2 times
@@ -91,12 +91,12 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - With a 1 us supply ramp to 1.08 V at ss_cold the slowest output settles 5.18 us after vdd passes 1.08 V (5.33 us on a 0.5 us ramp). The start-up releases when nb passes 0.3 V, while pg is still moving, and the rest of the ramp lifts pgf through the 10 pF to 0.62 V against 0.45 V, which then relaxes through 80 kOhm.
      - blocks startup on fast ramps
      - An NMOS bypass from pg to pgf, closed while the start-up is active and let down slowly after release, so pgf follows pg until the loop has settled. On a 100 us ramp the Miller current into B held the core 0.5% low until the ramp ended, so an equal network from pg to A balances the branches.
-     - startup (10 us ramp, worst 3.12 us) and the project's row startup_fast_ramp (1 us ramp, worst 3.12 us) at every corner, runs S3 and S6. The 100 us ramp runs in crossings/needlebias_ramps.toml outside CI: runs R1 and R2 meet it at tt and ss_cold and miss at ff_hot (7.13 us in run R2, low range, code 0). The miss is the output's line sensitivity, 1.73% from 1.08 to 1.32 V with the CML load riding the supply (run L1, bench/blocks/line_dc.sp); three recorded attempts in doc/failures.md did not mend it, and it stays open in signoff/pending. At the crossings (run X2) the 1 us ramp takes 4.98 us at ss_hot_low, where after release the OTA's inputs stay 0.15 to 0.27 V apart while it slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us (a rerun of that case with its node voltages saved).
+     - startup (10 us ramp, worst 2.99 us) and the project's row startup_fast_ramp (1 us ramp, worst 2.80 us) at every corner, runs S3, S6 and S8 (S8 with the OTA's start-up pair of case D9). The 100 us ramp runs in crossings/needlebias_ramps.toml outside CI: runs R1 to R3 meet it at tt and ss_cold and miss at ff_hot (7.18 us in run R3, low range, code 0). The miss is the output's line sensitivity, 1.73% from 1.08 to 1.32 V with the CML load riding the supply (run L1, bench/blocks/line_dc.sp; 1.74% in run L2 on the circuits of run S8); three recorded attempts in doc/failures.md did not mend it, and it stays open in signoff/pending. At the crossings (run X2) the 1 us ramp takes 4.98 us at ss_hot_low, where after release the OTA's inputs stay 0.15 to 0.27 V apart while it slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us (a rerun of that case with its node voltages saved).
    * - D2
      - main, loop, dnl, iq, noise and rangesw held trim code 8 at every corner, while a tester ships each corner at its own 27 C code. At ff_hot the range switch then settles in 2.04 us, not 1.87, and the noise row was read at 58.6 uA and 30.8 uA instead of 40 uA.
      - benches judge the wrong part
      - Every bench whose figure follows the core current runs the production trim search of bench/trim.py first (per mismatch sample in dnl and match) and prints its code. The noise bench reads the code nearest 40 uA in each range on the trimmed part and prints that current. The loop bench also runs trim codes 0 and 15 and reports the worst.
-     - every bench prints trim_code (8, 13 and 3 in run S6, 8, 12 and 3 in run S3 before the trim target was corrected); the range switch at ff_hot read 2.04 us in run S3, and with the range-step kick in the reference block it settles in 1.13 to 1.17 us (run S6); tests/test_bench_figures.py
+     - every bench prints trim_code (8, 13 and 3 in runs S6 and S8, 8, 12 and 3 in run S3 before the trim target was corrected); the range switch at ff_hot read 2.04 us in run S3, and with the range-step kick in the reference block it settles in 1.13 to 1.17 us (run S6); tests/test_bench_figures.py
    * - D3
      - In 30 fixed-seed samples, 6 dies at ss_cold trim to code 15 (2 needing more) and 3 at ff_hot to code 0 (1 needing less). The conductance spreads with a sigma of about 3% before trim, mostly from the M1 to M2 threshold mismatch across 92 mV of I x R. The target G/gm of 1.0405 was also 0.4% high.
      - can block gm_trimmed on silicon
@@ -106,7 +106,7 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - output_match compared out0 with out3 only, so out1 and out2 were never judged.
      - row not tested as written
      - Sample n judges the pair (n - 1) mod 6 of the six pairs, so 30 samples judge every pair five times, and the sigma is taken over those 30 differences. The datasheet states it.
-     - match bench (sigma 0.46% in run S3, 0.48% in run S6); tests/test_bench_figures.py
+     - match bench (sigma 0.46% in run S3, 0.48% in run S6, 0.44% in run S8, whose extra OTA devices draw a new set of mismatch); tests/test_bench_figures.py
    * - D5
      - The 6.4 / 4 um OTA load ran at gm/ID 13 against the pair's weak inversion, and its noise at 1 MHz equalled the pair's (ratio 1.01, 0.39 at 1 kHz).
      - costs noise margin
@@ -130,5 +130,5 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
    * - D9
      - At the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs) the 1 us supply ramp takes 5.069 us, 69 ns over the project's row, once the corrected trim target moves that crossing from code 12 to 13 (4.98 us before, run X2). After release the OTA slews pg with the filter's 10 pF held on it by the bypass for about 3.5 us.
      - misses a project row at one crossing, outside CI
-     - Not mended. Twice the OTA's tail source gave 3.37 us, but the DC code sweep then fell back to a transient operating point at tt and ran for over 5 minutes at ss_cold. Listed in signoff/pending.
-     - run X3 (doc/crossings.md)
+     - A start-up pair in the OTA, a second pair with its own tail copy and load, switched on by the bypass gate, doubles the slew while the filter's capacitor is on pg. Held on, it moves the core current by -0.04 to +0.07%. Three other forms failed (doc/failures.md). The case is kept as the row startup_fast_ramp of signoff/needlebias_ss_hot_low.toml, which CI runs.
+     - startup_fast at the six crossings (run X4), at ss_hot_low in CI (signoff/needlebias_ss_hot_low.toml, run H1) and at the sign-off corners; bench/blocks/boost_offset.sp (run B1)

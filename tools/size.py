@@ -27,6 +27,10 @@ CRITERIA = {
     ],
     "ota": [
         {"devices": r"xm_tail_source", "reason": "gate at vss, long, so the tail stays near 2 uA when pg is pulled low"},
+        {"devices": r"xm_boost_tail", "reason": "exactly the tail, on the tail diode"},
+        {"devices": r"xm_boost_switch", "reason": "in the tail, off with the bypass gate at vss, a few mV of drop when on"},
+        {"devices": r"xm_boost_in[pn]", "reason": "exactly the main pair"},
+        {"devices": r"xm_boost_load(_diode)?", "reason": "near M3's current density, so the diode sits near pg"},
         {"devices": r"xm_tail(_diode)?", "type": "nmos", "current": 1.9e-6, "length": 1.0, "gm_id": 24.6,
          "criterion": "gm/ID near 25, so the tail saturates near 0.12 V"},
         {"devices": r"xm_in[pn]", "type": "nmos", "current": 1.1e-6, "length": 1.0, "gm_id": 28.8,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run one block bench at a corner of the specification, with parameters set from the command line."""
+"""Run one block bench at a sign-off corner or a crossing, with parameters set from the command line."""
 
 import argparse
 import os
@@ -11,14 +11,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIMITS = ROOT / "signoff" / "needlebias.limits.toml"
+CROSSINGS = ROOT / "crossings" / "needlebias_crossings.toml"
 SECTIONS = {"cornerMOSlv.lib": ("mos_", "process"), "cornerRES.lib": ("res_", "res"),
             "cornerCAP.lib": ("cap_", "cap")}
 
 
 def corners():
-    with open(LIMITS, "rb") as limits:
-        table = tomllib.load(limits)
-    return {corner["name"]: corner for corner in table["corner"]}
+    """The sign-off corners, then the crossings of the specification's ranges."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as limits:
+            found |= {corner["name"]: corner for corner in tomllib.load(limits)["corner"]}
+    return found
 
 
 def rewrite(text, deck_folder, corner, settings):

@@ -20,7 +20,8 @@ vtrim3 trim_3 0 {bit3*supply}
 
 * loop
 xcore vdd 0 pg nb b trim_0 trim_1 trim_2 trim_3 core
-xota vdd 0 b nb pg pg b ota
+* the start-up pair off (boost at vss), as in the top once the bypass has opened
+xota vdd 0 b nb pg pg b 0 ota
 xstartup vdd 0 nb pg nmir release startup
 xreplica vdd 0 pg gmtest replica
 

@@ -14,7 +14,8 @@ vdd vdd 0 {supply}
 vinp b 0 0.6
 vinn nb 0 0.4
 vpg pg 0 {pg_level}
-xota vdd 0 b nb pg pg b ota
+* the start-up pair off (boost at vss), as in the top once the bypass has opened
+xota vdd 0 b nb pg pg b 0 ota
 
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi

@@ -20,7 +20,7 @@ needlebias is a trimmed constant-gm bias generator on IHP SG13G2 for the 1.2 V C
 
 M1 is a diode-connected NMOS on node A (net nb). M2 is four copies of M1 with the trimmed rppd resistor R in their common source, and its drain is node B. The OTA drives the gates of the equal PMOS M3 and M4 (net pg) so that A and B sit at the same voltage, and both branches then carry the current at which gm1 R is fixed. In this kit gm1 R comes out at about 0.92, so R is about 9.4 kOhm at trim code 8. The OTA's non-inverting input is on B, because raising pg lowers B far more than A. Swapped, the loop is positive and the core latches. M1 and the M2 units are 3.7 / 2 um. The loop holds their gate-source difference at I x R, about 92 mV, so every millivolt of threshold mismatch between them moves gm by 0.9%, and the gate area is chosen for that.
 
-The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.5 pF cap_cmim from pg to B with a 62 kOhm rppd nulling resistor in series. While the supply ramps, pg follows it and that capacitor pours its current into B alone, which would unbalance the two branches and hold the core current low until the ramp ends. An equal network from pg to A balances it. The OTA's tail comes from its own low-density diode (nt), fed by a long PMOS with its gate at vss, so the tail saturates at about 0.12 V and stays bounded when pg is pulled low. The load PMOS carry 103 kOhm of rppd in their sources. That lowers their gm, so their noise stays small against the input pair's, and it puts both load drains at the same VSD, which leaves a systematic offset under 1 mV at tt.
+The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.5 pF cap_cmim from pg to B with a 62 kOhm rppd nulling resistor in series. While the supply ramps, pg follows it and that capacitor pours its current into B alone, which would unbalance the two branches and hold the core current low until the ramp ends. An equal network from pg to A balances it. The OTA's tail comes from its own low-density diode (nt), fed by a long PMOS with its gate at vss, so the tail saturates at about 0.12 V and stays bounded when pg is pulled low. The load PMOS carry 103 kOhm of rppd in their sources. That lowers their gm, so their noise stays small against the input pair's, and it puts both load drains at the same VSD, which leaves a systematic offset under 1 mV at tt. While the filter's bypass is still closed after start-up, the bypass gate also switches on a start-up pair in the OTA: a second NMOS pair on the same inputs, with a copy of the tail and a small load of its own, which doubles the slew on pg while the filter's 10 pF hangs on it. It is a whole OTA of its own, so held on it moves the core current by only -0.04 to +0.07% (run B1, bench/blocks/boost_offset.sp), and it fades as one when the bypass opens.
 
 The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the pin gmtest, so a tester can force ±1 uA there and compute gm from the voltage change. The production trim does exactly this at 27 C, and every bench whose figure follows the core current trims the same way first.
 
@@ -49,43 +49,45 @@ Inputs are CMOS levels of the same vdd. The pin gmtest is an addition to the por
 
 ## Results
 
-Every figure below comes from run S6, `signoff run signoff/needlebias.toml -j 8` on the commit that added the model, the range-step kick and the corrected trim target, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 13 and 3 at the three corners), and the outputs of the main, startup and rangesw benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF PASS, with both planted circuit faults caught. Run A1, `signoff run signoff/mirror_array.toml` on commit 99db4ee, whose array is unchanged since, ends in SIGNOFF PASS as well. doc/datasheet.md has the figures behind each row and the main curves.
+Every figure below comes from run S8, `signoff run signoff/needlebias.toml -j 6` on the commit that added the OTA's start-up pair, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 13 and 3 at the three corners), and the outputs of the main, startup and rangesw benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF PASS, with both planted circuit faults caught. Run A1, `signoff run signoff/mirror_array.toml` on commit 99db4ee, whose array is unchanged since, ends in SIGNOFF PASS as well. doc/datasheet.md has the figures behind each row and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 96.62 to 100.57 | 98.12 to 102.23 | 96.84 to 100.84 | met, schematic |
-| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.204 | 0.226 | 0.160 | met, schematic, array extracted |
-| output_match: sigma of the output-to-output difference, code 12, low range, 30 samples | 1.0% | 0.48% | | | met, schematic, array extracted |
+| gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 96.62 to 100.57 | 98.10 to 102.23 | 96.84 to 100.84 | met, schematic |
+| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.221 | 0.247 | 0.174 | met, schematic, array extracted |
+| output_match: sigma of the output-to-output difference, code 12, low range, 30 samples | 1.0% | 0.44% | | | met, schematic, array extracted |
 | compliance: change from 0.3 to 1.0 V, code 31, high range | 2% | | 1.69% at 171.3 uA | | met, schematic, array extracted |
-| startup: last exit from ±1% after vdd passes 1.08 V on a 10 us ramp, slowest of four cases | 5 us | 2.67 | 1.75 | 3.12 | met, schematic, array extracted |
-| startup_fast_ramp (the project's own row): the same on a 1 us ramp | 5 us | 2.75 | 2.82 | 3.12 | met, schematic, array extracted |
-| loop_pm: phase margin of the core loop, worst of trim codes 0, production and 15 | 55 deg | 86.4 | 84.6 | 86.1 | met, schematic, array extracted |
+| startup: last exit from ±1% after vdd passes 1.08 V on a 10 us ramp, slowest of four cases | 5 us | 2.41 | 1.12 | 2.99 | met, schematic, array extracted |
+| startup_fast_ramp (the project's own row): the same on a 1 us ramp | 5 us | 2.54 | 2.11 | 2.80 | met, schematic, array extracted |
+| loop_pm: phase margin of the core loop, worst of trim codes 0, production and 15 | 55 deg | 86.0 | 84.2 | 85.5 | met, schematic, array extracted |
 | loop_polarity: the loop is negative | 1 | 1 | 1 | 1 | met, schematic, array extracted |
 | quiescent: supply current at code 31, high range | 90 uA | 59.56 | | | met, schematic, array extracted |
 | main_typical: worst error against (4 + code) x 1.25 uA x range | 5% | 3.08% | | | met, schematic, array extracted |
-| main_corners: worst error against the output's own code-12 current | 3% | 0.45% | 0.21% | 2.46% | met, schematic, array extracted |
+| main_corners: worst error against the output's own code-12 current | 3% | 0.45% | 0.19% | 2.46% | met, schematic, array extracted |
 | array_dnl: DNL of the array alone, 20 mismatch samples (run A1) | 0.5 LSB | 0.166 | | | met, extracted |
-| model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs | 1% | 0.010 | 0.015 | 0.029 | met, model against schematic, array extracted |
+| model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs | 1% | 0.010 | 0.016 | 0.029 | met, model against schematic, array extracted |
 | model_trim: the model's trim code against the sixteen-code sweep's | 1 code | 0 | 1 | 0 | met, model against schematic |
-| noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 7.72 | 7.85 | 6.86 | met, schematic, array extracted |
-| range_settle (stretch): settling after the range bit switches | 2 us | 1.17 | 1.14 | 1.13 | met, schematic, array extracted |
+| startup_fast_ramp at the crossing ss_hot_low (signoff/needlebias_ss_hot_low.toml, run H1, design review D9) | 5 us | | | 3.13 (ss_hot_low) | met, schematic, array extracted |
+| noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 7.72 | 7.85 | 6.87 | met, schematic, array extracted |
+| range_settle (stretch): settling after the range bit switches | 2 us | 1.15 | 1.13 | 1.13 | met, schematic, array extracted |
 
 At ss_cold the model picks code 12 where the sixteen-code sweep picks 13. The target, 103.27 uS, lies only 0.15 uS above the midpoint of the sweep's G at codes 12 and 13 (101.94 and 104.29 uS), so an error of 0.15% in the model's ratio R(8) / R(t) is enough to tip it. The row allows one code.
 
-Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.13 us in the low range at code 0, run R2, doc/crossings.md): the output's current rises 1.73% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L1, schematic, bench/blocks/line_dc.sp), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every specification row holds at the six crossings of the specification's ranges (run X3, array extracted, doc/crossings.md), but the project's own 1 us ramp misses at ss_hot_low by 69 ns (5.069 us, design review case D9), which stands in signoff/pending. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T3, doc/trim_spread.md).
+Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.18 us in the low range at code 0, run R3, doc/crossings.md): the output's current rises 1.74% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L2, schematic, bench/blocks/line_dc.sp), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every specification row, and the project's own 1 us ramp, holds at the six crossings of the specification's ranges (run X4, array extracted, doc/crossings.md). The 1 us ramp at ss_hot_low, which took 5.069 us before the OTA's start-up pair (run X3, design review case D9), takes 3.134 us. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T4, doc/trim_spread.md).
 
 The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference, startup and ref_filter blocks, simulated with them.
 
 ## Sign-off
 
-`signoff` is a tool that this project needs. It is installed on the machine image, not in this repository, and it runs the benches at every corner, holds each figure to the specification's rows, plants the faults, and prints one verdict on its last line. Only SIGNOFF PASS is signed off. There are two configurations, and CI runs both:
+`signoff` is a tool that this project needs. It is installed on the machine image, not in this repository, and it runs the benches at every corner, holds each figure to the specification's rows, plants the faults, and prints one verdict on its last line. Only SIGNOFF PASS is signed off. There are three configurations, and CI runs all three:
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/needlebias.toml | models | every row of signoff/needlebias.limits.toml (a locked copy) on the whole circuit, with the array extracted, and the project's own row startup_fast_ramp |
 | signoff/mirror_array.toml | analog | the drawn array alone: the kit's KLayout DRC, Magic extraction with netgen LVS, and array_dnl (signoff/mirror_array.limits.toml, locked) on the extracted netlist |
+| signoff/needlebias_ss_hot_low.toml | models | the project's own row startup_fast_ramp at the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs), where design review case D9 found the slowest 1 us ramp |
 
-Both end in SIGNOFF PASS. What is still open outside them stands in signoff/pending, which CI prints.
+All three end in SIGNOFF PASS (runs S8, A1 and H1). What is still open outside them stands in signoff/pending, which CI prints.
 
 The planted fault tests/faults/ota_inputs_swapped.patch swaps the OTA's inputs. The loop then latches, and the loop bench reads it as not negative (the return ratio at low frequency is below one), so the loop_polarity row fails. The planted fault tests/faults/group_short_of_units.patch gives the group of code bit 3 seven units in the layout script's table, so that it is drawn with six, and the model then misses the transistors by 14.6% (model_curve). The planted layout fault tests/faults/drain_on_next_track.patch puts the drain via of one unit of group d0_4 on the track of d0_5, and LVS reports the two groups' widths as wrong.
 
@@ -99,7 +101,7 @@ The main job, the whole circuit at tt in one transient (start-up, then codes 0, 
 make main
 ```
 
-The tests, as CI runs them (pytest of the measurements, the model, the gm/ID lookup and the trim solver, then the whole sign-off run):
+The tests, as CI runs them (pytest of the measurements, the model, the gm/ID lookup and the trim solver, then the three sign-off configurations: signoff/needlebias.toml, signoff/mirror_array.toml, and signoff/needlebias_ss_hot_low.toml, which holds the 1 us ramp at the crossing ss_hot_low):
 
 ```
 make test
@@ -125,6 +127,7 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | trim step | at most 2.5% of gm | 1.8 to 2.5% | unchanged in bound, widened from 1.6 to 2.2% so the range holds the mismatch spread (design review D3) |
 | vcas | a diode on a copy of the unit current | the same diode with an rppd in its source | spreads the unit VDS between the ranges (see above) |
 | range-step kick | none | a 0.18 us pulse into nmir on a rising hi | the two high-range slices alone took 1.8 to 2.0 us to settle nmir, against the 2 us stretch row |
+| OTA start-up pair | none | a second pair with its own tail and load, on while the bypass gate is high | one pair slewed pg with the filter's 10 pF on it for 3.5 us at ss_hot_low, and a 1 us ramp took 5.07 us there (design review D9) |
 
 ## Files
 
@@ -133,7 +136,7 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | circuit/ | one subcircuit a block, and the top needlebias.spice (instances and wire loads only). mirror_array.spice is typed out by tools/mirror_array.py. |
 | layout/ | the array's gdstk script and its picture |
 | bench/ | the sign-off benches: Python command benches that trim the part and write plain ngspice decks, a deck for compliance and one for the array, the CML load (cml_load.spice); bench/blocks/ the block benches |
-| signoff/ | the two sign-off configurations, their locked limits, the pending list |
+| signoff/ | the three sign-off configurations, the locked limits, the pending list |
 | crossings/, records/ | configurations run outside CI: crossings, the 100 us ramp, the trim spread |
 | tools/ | gm/ID sweep, sizing printout, array netlist generator, trim spread summary, plots |
 | model/ | the model of errors and noise (doc/model.md); bench/fit_model.py fits it to block simulations and compares it with the transistors |

@@ -8,7 +8,7 @@ The sign-off corners pair slow with cold, low supply and weak passives, and fast
 make crossings
 ```
 
-`make crossings` runs `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/latest -j 2`; run X3 of the same configuration took 9 minutes on five cores. signoff copies the cell netlists once at the start of a run, so every bench in one run sees the same circuit even while circuit/ is being edited. The run folder keeps those copies (netlists/), each bench's decks and logs (spec/BENCH/CORNER/), and spec/table.md and spec/values.csv.
+`make crossings` runs `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/latest -j 2`; run X4 of the same configuration took 10 minutes on five cores. signoff copies the cell netlists once at the start of a run, so every bench in one run sees the same circuit even while circuit/ is being edited. The run folder keeps those copies (netlists/), each bench's decks and logs (spec/BENCH/CORNER/), and spec/table.md and spec/values.csv.
 
 ## Crossings
 
@@ -31,6 +31,7 @@ Every bench except comply first runs the production trim search at 27 C with the
 
 | Run | Command | Circuits |
 |---|---|---|
+| X4 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x4 -j 5`, 10 minutes on five cores | the circuits of run S8 (the OTA's start-up pair), array extracted |
 | X3 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x3 -j 5`, 9 minutes on five cores | the circuits of run S6 (range-step kick, trim target G/gm 1.0327), array extracted |
 | X2 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x2 -j 8`, 6.5 minutes on eight cores | commit 2b9f6ca, array extracted, CML loads, production trim |
 | X1 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x1 -j 6` | commit 59f6e18 |
@@ -38,7 +39,20 @@ Every bench except comply first runs the production trim search at 27 C with the
 
 ## Results
 
-Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, loop_polarity 1, main_corners at most 3%, compliance at most 2% at 175 uA, gm_trimmed 90 to 110 uS, and the project's own startup_fast_ramp (1 us ramp) at most 5 us. Run X3, verdict SIGNOFF FAIL on one figure:
+Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, loop_polarity 1, main_corners at most 3%, compliance at most 2% at 175 uA, gm_trimmed 90 to 110 uS, and the project's own startup_fast_ramp (1 us ramp) at most 5 us. Run X4 meets every row. Its verdict reads SIGNOFF FAIL only because signoff/pending still listed the 1 us ramp at ss_hot_low, which nothing failed any more, and the row has been taken out of the list since:
+
+| Crossing | Trim code | startup (us) | startup, 1 us ramp (us) | loop_pm (deg) | polarity | main_corners (%) | compliance (%) | gm (uS) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 13 | 1.158 | 3.134 | 82.75 | 1 | 0.330 | 1.859 | 98.10 |
+| ff_hot_low | 3 | 1.011 | 2.995 | 81.59 | 1 | 2.171 | 1.926 | 96.64 |
+| ss_cold_high | 12 | 3.116 | 2.192 | 95.50 | 1 | 0.304 | 1.727 | 100.53 |
+| ff_cold_high | 3 | 3.263 | 2.662 | 89.66 | 1 | 0.479 | 1.816 | 100.84 |
+| ss_cold_bcs | 4 | 0.903 | 2.054 | 79.98 | 1 | 0.238 | 1.680 (binding) | 102.02 |
+| ff_hot_wcs | 12 | 3.630 | 2.819 | 91.94 | 1 | 2.450 | 1.970 | 96.77 |
+
+The 1 us ramp at ss_hot_low, 5.069 us in run X3 (design review case D9), now takes 3.134 us, and the 1 us ramps at the other crossings 2.05 to 3.00 us, against 2.32 to 3.57 us in X3. The OTA's start-up pair, switched on by the bypass gate, doubles the slew on pg while the filter's 10 pF hangs on it (doc/failures.md). The 10 us ramps are 0.10 to 0.63 us faster than in X3. The same case is now a row of signoff/needlebias_ss_hot_low.toml, which CI runs. main_corners at ff_hot_wcs (2.45%) and compliance at ff_hot_wcs (1.97%, printed only) remain the thin ones.
+
+Run X3, on the circuits of run S6, before the start-up pair, verdict SIGNOFF FAIL on one figure:
 
 | Crossing | Trim code | startup (us) | startup, 1 us ramp (us) | loop_pm (deg) | polarity | main_corners (%) | compliance (%) | gm (uS) |
 |---|---|---|---|---|---|---|---|---|
@@ -49,9 +63,9 @@ Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, l
 | ss_cold_bcs | 4 | 1.327 | 2.364 | 80.33 | 1 | 0.240 | 1.680 (binding) | 102.02 |
 | ff_hot_wcs | 12 | 3.858 | 2.716 | 92.42 | 1 | 2.451 | 1.970 | 96.77 |
 
-Every specification row holds at every crossing. The project's own 1 us ramp misses at ss_hot_low by 69 ns, with all four of its cases between 4.77 and 5.07 us. Run X2 gave 4.98 us there at trim code 12. The corrected trim target moves that crossing to code 13, and every case grew by about 0.09 us. In that case's waveform from run X2, the start-up lets go with pg still 0.12 V above its final value, and the OTA, its inputs 0.15 to 0.27 V apart, slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us; the current then overshoots by 4% and settles. The OTA's tail current was not measured at each crossing; slow transistors at 1.08 V and 85 C, which starve the tail's PMOS source, with wcs capacitors on pg, are the likely reason this crossing is the slowest. The 10 us ramp at the same crossing takes 1.79 us, since pg follows the slower ramp. The miss is design review case D9 and stands in signoff/pending. main_corners at ff_hot_wcs (2.45%) and compliance at ff_hot_wcs (1.97%, printed only) are the other thin ones.
+In run X3 every specification row held at every crossing, but the project's own 1 us ramp missed at ss_hot_low by 69 ns, with all four of its cases between 4.77 and 5.07 us. Run X2 gave 4.98 us there at trim code 12. The corrected trim target moves that crossing to code 13, and every case grew by about 0.09 us. In that case's waveform from run X2, the start-up lets go with pg still 0.12 V above its final value, and the OTA, its inputs 0.15 to 0.27 V apart, slews pg, with the filter's 10 pF held on it by the bypass, for about 3.5 us; the current then overshoots by 4% and settles. The OTA's tail current was not measured at each crossing in X3; run B1 has since measured it, 1.26 uA at ss_hot_low against 1.25 to 2.77 uA over the sign-off corners and crossings, so a near-smallest tail with wcs capacitors on pg is the likely reason this crossing was the slowest. The 10 us ramp at the same crossing takes 1.79 us, since pg follows the slower ramp. The miss was design review case D9.
 
-One attempt so far, on a copy of the circuits: twice the width of the OTA's tail source (1.2 / 10 um) gave 3.37 us at ss_hot_low, and the OTA still sources current into a low pg at the three sign-off corners (bench/blocks/ota_tail.sp), with a phase margin of 93 to 96 degrees. But the noise bench's DC code sweep at tt then needed ngspice's transient fallback for its operating point, which the benches refuse, and at ss_cold it ran for over 5 minutes before it was stopped, so the change was not taken.
+The first attempt, on a copy of the circuits: twice the width of the OTA's tail source (1.2 / 10 um) gave 3.37 us at ss_hot_low, and the OTA still sources current into a low pg at the three sign-off corners (bench/blocks/ota_tail.sp), with a phase margin of 93 to 96 degrees. But the noise bench's DC code sweep at tt then needed ngspice's transient fallback for its operating point, which the benches refuse, and at ss_cold it ran for over 5 minutes before it was stopped, so the change was not taken. Three more forms are in doc/failures.md.
 
 Run X2, on the circuits of commit 2b9f6ca, met every row, with the 1 us ramp at ss_hot_low at 4.98 us.
 
@@ -69,8 +83,9 @@ The startup row holds a 10 us supply ramp, and the project's own row startup_fas
 |---|---|---|---|---|
 | R1 | the circuits of commit 99db4ee, array extracted | 1.118 | 0.000 | 7.135 (low range, code 0) |
 | R2 | `signoff run crossings/needlebias_ramps.toml --out build/runs/ramps/r2 -j 3`, the circuits of run S6 with the range-step kick and the corrected trim target, array extracted | 1.118 | 0.000 | 7.134 (low range, code 0) |
+| R3 | `signoff run crossings/needlebias_ramps.toml --out build/runs/ramps/r3 -j 3`, 12 minutes on three cores, the circuits of run S8 with the OTA's start-up pair, array extracted | 1.124 | 0.000 | 7.184 (low range, code 0) |
 
-At ss_cold the supply ends its ramp at 1.08 V, so every output has settled by the time it passes 1.08 V. At ff_hot the supply rises for another 18 us, and the low range at code 0 moves 1.7% with it, so it enters its band only at about 1.15 V. The other three cases there take 4.47 to 4.73 us. doc/failures.md has the cause, and the row stays in signoff/pending.
+At ss_cold the supply ends its ramp at 1.08 V, so every output has settled by the time it passes 1.08 V. At ff_hot the supply rises for another 18 us, and the low range at code 0 moves 1.7% with it, so it enters its band only at about 1.15 V. The other three cases there take 4.53 to 4.80 us in run R3 (4.47 to 4.73 us in R2). doc/failures.md has the cause, and the row stays in signoff/pending.
 
 ## Not run here
 

@@ -108,7 +108,7 @@ Three attempts, each the same deck on a copy of the cells with one change, at ff
 2. Thick-oxide sg13_hv_nmos output cascodes (3 / 0.45 um), with the slice cascodes and the vcas diode of the same kind and length (the deck then also loads the kit's thick-oxide corner library). The leakage falls a hundredfold and code 0 low range moves by 1.05%, but vcas must sit at 0.91 V at ff_hot and 0.97 V at ss_cold in the high range, which the PMOS copy of cas_bias cannot reach from 1.08 V: vcas then rises by 88 to 94 mV with the supply, and code 31 high range moves by 2.19% at ff_hot. The specification also holds the circuits to sg13_lv devices, so this form would not stand even with the headroom.
 3. A cascode on the cas_bias sense copy (4.8 / 0.13 um, gate at vcas, with a 0.15 / 10 um PMOS around it so that cas_bias cannot rest with no current), so that vcas holds still. vcas then rises by 2.2 mV, but code 0 low range still moves by 1.73%. The reference slices' unit drains had risen by 3.3 mV with vcas and now rise by 1.1 mV; a higher reference drain lowers nmir, so the rise of vcas had been taking away about as much as it added at the outputs.
 
-What is left is the output cascode's gain on a unit whose current follows its drain. A gain-boosted cascode on each output, with the groups switched at the unit drains below it, would raise the output resistance by the booster's gain. That is a change of the sink's architecture, which gets its own review, and it was not made here. The row stays listed in signoff/pending with its best figure.
+What is left is the output cascode's gain on a unit whose current follows its drain. A gain-boosted cascode on each output, with the groups switched at the unit drains below it, would raise the output resistance by the booster's gain. That is a change of the sink's architecture, which gets its own review, and it was not made here. The row stays listed in signoff/pending with its best figure. With the OTA's start-up pair of case D9 in place, the same deck at ff_hot gives 1.74% (run L2), and the 100 us ramp takes 7.184 us (run R3).
 
 ## A DC sweep 15 to 50 times slower on the extracted array
 
@@ -147,3 +147,15 @@ Fix: gm is read from a fresh operating point, which agrees with reltol = 1e-6 to
 After a step to the high range two slices alone must lift nmir, with its 60 to 70 pF of unit gates, by about 0.1 V. That is a time constant of about 0.45 us at ff_hot, and the outputs started 68% low, so the 1% settling took 1.78 to 2.04 us over the three corners, against the 2 us stretch limit.
 
 Fix: a range-step kick in the reference block. A rising hi, delayed by an rppd into a cap_cmim and taken through a NAND, gives a pulse of about 0.18 us that turns on a 1 / 1.5 um PMOS into nmir. The outputs then start within -6 to +9% of their final current, and settle in 1.13 to 1.17 us. Two forms failed on the way. A copy of the reference PMOS on pgf, switched into nmir, coupled the switching into pgf, whose filter then took 0.8 us to recover, and a wider copy gave less charge, not more. A 1 / 1 um PMOS overshot by 32% at tt and ss_cold.
+
+## Start-up slewing pg at ss_hot_low
+
+On a 1 us supply ramp at the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs) the slowest output settled 5.069 us after vdd passed 1.08 V (run X3), over the project's 5 us. The start-up lets go at about 0.5 V of the ramp. The rest of the ramp lifts pgf through the filter's 10 pF, which returns to vdd, and with it pg, since the bypass still holds them together: at the end of the ramp pg sat 0.3 V above its final 0.41 V. The OTA, on one tail, then pulled pg down at about 0.05 V/us. pg reached its final value 3 us after the ramp ended, and the current overshot by 4% before it settled (the run X3 deck of the high range at code 0, run again with pg, pgf and the OTA's nodes saved).
+
+Fix: a start-up pair in the OTA, driven by the bypass gate, which is now a port of ref_filter. While the gate is high, a second NMOS pair on the same inputs, with a copy of the tail and a load of its own, pulls on pg as well, so the slew doubles. It is a whole OTA of its own, so it adds only its own small offset, and it fades as one as the bypass opens. Its switch sits in its tail and is off with the gate at vss. Three forms failed on the way, each on a copy of the cells:
+
+1. Twice the tail source, always on (1.2 / 10 um): 3.37 us at ss_hot_low, but the noise bench's DC code sweep at tt then needed ngspice's transient fallback, and at ss_cold it ran for over 5 minutes before it was stopped (run X3, doc/crossings.md).
+2. Twice the tail only while the bypass gate is high, through a switch into the tail diode: 3.375 us at ss_hot_low, and 2.49 to 2.65 us at the sign-off corners. But the extra current dropped the load's diode side by 0.13 to 0.22 V, and the offset that left held the outputs 0.25 to 0.47% high at the nine corners, tt, ss_cold, ff_hot and the six crossings, until the boost let go, up to 25 us after release (a whole-circuit operating point with the OTA's boost port held high and low, on a copy of the cells, run B0).
+3. Three tails, with one more unit of the tail source into each side of the load, so the loads' current stays put: the three sources on one gate, held at vss by a minimum inverter from the bypass gate. With it held on the outputs moved by only -0.19 to +0.08% (run B0, with the tail's two units drawn as one 1.2 um device), and the slowest 1 us ramp at the crossings took 3.346 us, at ss_hot_low (run B3, the crossing configuration's startup and startup_fast benches on that form). But in run S7, the sign-off configuration on that form, 15 of the 20 mismatch samples of the dnl bench at ff_hot, and the noise bench at ff_hot, needed the transient fallback in their DC code sweeps. On a copy of one such sample's deck, the sweep converged in 29 s with the three sources' gates tied to vdd, and in 33 s with the inverter left out and each source switched by an NMOS on the bypass gate itself. So the inverter, on a gate that carries only nA, is what the operating point could not get past; the cause was not looked into further. The NMOS switches were not kept either: those that feed the load have their sources at pg and at its diode side, 0.4 to 0.8 V. At 1.32 V that leaves them 0.5 to 0.65 V of gate drive against a threshold raised by the same 0.7 to 0.8 V of source to bulk, so they would let go long before the tail's switch, whose source sits near 0.2 V.
+
+The start-up pair's switch is an NMOS off at vss, so gmin stepping pulls it further off, and that sample's sweep converges in 37 s with it. Held on, it moves the core current by -0.04 to +0.07% at the nine corners (run B1, bench/blocks/boost_offset.sp at each corner's production code), its tail is 0.997 to 0.998 of the main tail, and its switch drops 1.5 to 3.2 mV. Held on, it leaves the loop a phase margin of 99.5 to 104.9 degrees at the sign-off corners, with the crossover at 1.09 to 1.71 MHz (run B2, the loop bench on a copy of the top with the boost port tied to vdd). The slowest 1 us ramp at ss_hot_low settles in X4_FAST us (run X4).
