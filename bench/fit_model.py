@@ -35,19 +35,34 @@ def trim_pins(trim_code):
 
 # reference block: the core loop and the reference copy, nmir held
 
+REFERENCE_BLOCKS = ("xcore", "xota", "xstartup", "xfilter", "xreplica", "xreference", "xcas_bias")
+
+
+def top_instances(top_text, names, renamed):
+    """The top's instance lines of `names`, in the top's order, with the nets of `renamed` renamed.
+
+    Taken from the top, so a block deck follows the top's port lists as they change."""
+    text = re.sub(r"\n\+", " ", top_text)
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in names:
+            if words[0].lower() in found:
+                raise MeasureError(f"the top has {words[0]} twice")
+            found[words[0].lower()] = " ".join([words[0]] + [renamed.get(net, net) for net in words[1:-1]] + [words[-1]])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"the top has no {', '.join(missing)}")
+    return list(found.values())
+
+
 def reference_deck(corner, trim_code, name):
     """The reference current into nmir, held at each of NMIR_HOLD, and its noise at 0.3 V.
 
     The slices' sources are left on 1 GOhm, so every bit of the copy's current reaches the hold."""
     lines = runner.head("needlebias reference block", corner)
     lines += [f"vsupply vdd 0 {corner.vdd:g}", *trim_pins(trim_code),
-              "xcore vdd 0 pg nb b trim_0 trim_1 trim_2 trim_3 core",
-              "xota vdd 0 b nb pg pg b bypass ota",
-              "xstartup vdd 0 nb pg nmir release startup",
-              "xfilter vdd 0 pg pgf release bypass ref_filter",
-              "xreplica vdd 0 pg gmtest replica",
-              "xreference vdd 0 pgf 0 nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference",
-              "xcas_bias vdd 0 nmir vcas cas_bias"]
+              *top_instances(runner.TOP.read_text(), REFERENCE_BLOCKS, {"vss": "0", "hi": "0"})]
     lines += [f"rfloat{slice_} r{slice_} 0 1g" for slice_ in range(8)]
     lines += ["vnmir hold 0 dc 0.3 ac 1", f"rsense hold nmir {SENSE_OHM} noisy=0", "itest 0 gmtest dc 0",
               ".control", "set num_threads=1",

@@ -163,3 +163,22 @@ def test_copy_conductances_garbled_fails():
     for columns in (falling, swapped, short):
         with pytest.raises(MeasureError):
             fit_model.copy_conductances(columns)
+
+
+def test_top_instances_rename_nets_and_keep_order():
+    top = ".subckt needlebias vdd vss a\nxone vdd vss hi\n+ a one\n* comment\nxtwo vss a two\n.ends\n"
+    assert fit_model.top_instances(top, ("xtwo", "xone"), {"vss": "0", "hi": "0"}) == ["xone vdd 0 0 a one", "xtwo 0 a two"]
+
+
+def test_top_instances_of_the_real_top():
+    lines = fit_model.top_instances(fit_model.runner.TOP.read_text(), fit_model.REFERENCE_BLOCKS, {"vss": "0", "hi": "0"})
+    assert [line.split()[0] for line in lines] == list(fit_model.REFERENCE_BLOCKS)
+    assert "xreference vdd 0 pgf 0 nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference" in lines
+
+
+def test_top_instances_missing_or_twice_fails():
+    top = "xone vdd vss one\n"
+    with pytest.raises(MeasureError):
+        fit_model.top_instances(top, ("xone", "xtwo"), {})
+    with pytest.raises(MeasureError):
+        fit_model.top_instances(top + top, ("xone",), {})

@@ -159,3 +159,7 @@ Fix: a start-up pair in the OTA, driven by the bypass gate, which is now a port 
 3. Three tails, with one more unit of the tail source into each side of the load, so the loads' current stays put: the three sources on one gate, held at vss by a minimum inverter from the bypass gate. With it held on the outputs moved by only -0.19 to +0.08% (run B0, with the tail's two units drawn as one 1.2 um device), and the slowest 1 us ramp at the crossings took 3.346 us, at ss_hot_low (run B3, the crossing configuration's startup and startup_fast benches on that form). But in run S7, the sign-off configuration on that form, 15 of the 20 mismatch samples of the dnl bench at ff_hot, and the noise bench at ff_hot, needed the transient fallback in their DC code sweeps. On a copy of one such sample's deck, the sweep converged in 29 s with the three sources' gates tied to vdd, and in 33 s with the inverter left out and each source switched by an NMOS on the bypass gate itself. So it was the inverter, with its gain on a gate that carries only nA, turning the three sources, that the operating point could not get past; why, was not looked into further. The NMOS switches were not kept either: those that feed the load have their sources at pg and at its diode side, 0.4 to 0.8 V. At 1.32 V that leaves them 0.5 to 0.65 V of gate drive against a threshold raised by the same 0.7 to 0.8 V of source to bulk, so they would let go long before the tail's switch, whose source sits near 0.2 V.
 
 The start-up pair has no inverter: its switch is an NMOS on the bypass gate, off at vss, and that sample's sweep converges in 37 s with it. Held on, it moves the core current by -0.04 to +0.07% at the nine corners (run B1, bench/blocks/boost_offset.sp at each corner's production code), its tail is 0.997 to 0.998 of the main tail, and its switch drops 1.5 to 3.2 mV. Held on, it leaves the loop a phase margin of 99.5 to 104.9 degrees at the sign-off corners, with the crossover at 1.09 to 1.71 MHz (run B2, the loop bench on a copy of the top with the boost port tied to vdd). The slowest 1 us ramp at ss_hot_low settles in 3.134 us (run X4).
+
+## A block deck with the top's old port lists
+
+Run S7 failed the model bench at every corner with "Too few parameters": bench/fit_model.py wrote its reference block's instance lines by hand, and still gave the OTA and the filter the port lists they had before the bypass gate became a port. Fixed first by hand; the reference block now takes those lines from circuit/needlebias.spice itself (`top_instances`, with vss and hi renamed to ground), so it follows the top as its ports change. The deck it writes is the same as before, line for line, and the model bench's figures at tt equal run S8's.
