@@ -36,10 +36,12 @@ def trim_pins(trim_code):
 # reference block: the core loop and the reference copy, nmir held
 
 REFERENCE_BLOCKS = ("xcore", "xota", "xstartup", "xfilter", "xreplica", "xreference", "xcas_bias")
+CORE_BLOCKS = ("xcore", "xota", "xstartup", "xreplica")
 
 
-def top_instances(top_text, names, renamed):
-    """The top's instance lines of `names`, in the top's order, with the nets of `renamed` renamed.
+def top_instances(top_text, names, renamed, suffix=""):
+    """The top's instance lines of `names`, in the top's order, with the nets of `renamed` renamed
+    and `suffix` after each instance name.
 
     Taken from the top, so a block deck follows the top's port lists as they change."""
     text = re.sub(r"\n\+", " ", top_text)
@@ -49,7 +51,7 @@ def top_instances(top_text, names, renamed):
         if words and words[0].lower() in names:
             if words[0].lower() in found:
                 raise MeasureError(f"the top has {words[0]} twice")
-            found[words[0].lower()] = " ".join([words[0]] + [renamed.get(net, net) for net in words[1:-1]] + [words[-1]])
+            found[words[0].lower()] = " ".join([words[0] + suffix] + [renamed.get(net, net) for net in words[1:-1]] + [words[-1]])
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"the top has no {', '.join(missing)}")
@@ -252,11 +254,11 @@ def core_spread_deck(corner, trim_code, name):
     lines = ["* needlebias core copies", *mismatch_header(Path(corner.header).read_text()),
              f".include {corner.netlist}", f"vsupply vdd 0 {corner.vdd:g}", "vnmir nmir 0 dc 0.3", "vforce force 0 dc 0"]
     lines += trim_pins(trim_code)
+    top = runner.TOP.read_text()
     for copy in range(CORE_COPIES):
-        lines += [f"xcore{copy} vdd 0 pg{copy} nb{copy} b{copy} trim_0 trim_1 trim_2 trim_3 core",
-                  f"xota{copy} vdd 0 b{copy} nb{copy} pg{copy} pg{copy} b{copy} 0 ota",
-                  f"xstartup{copy} vdd 0 nb{copy} pg{copy} nmir release{copy} startup",
-                  f"xreplica{copy} vdd 0 pg{copy} gmtest{copy} replica",
+        # each copy's own loop nets; the start-up pair off, as once the bypass has opened
+        renamed = {"vss": "0", "bypass": "0"} | {net: f"{net}{copy}" for net in ("pg", "nb", "b", "release", "gmtest")}
+        lines += [*top_instances(top, CORE_BLOCKS, renamed, suffix=str(copy)),
                   f"bforce{copy} 0 gmtest{copy} i = {trim.FORCE:g} * v(force)"]
     lines += [".control", "set num_threads=1", f"option temp={trim.SEARCH_TEMP:g}",
               "dc vforce -1 1 2", "set wr_singlescale",

@@ -168,6 +168,7 @@ def test_copy_conductances_garbled_fails():
 def test_top_instances_rename_nets_and_keep_order():
     top = ".subckt needlebias vdd vss a\nxone vdd vss hi\n+ a one\n* comment\nxtwo vss a two\n.ends\n"
     assert fit_model.top_instances(top, ("xtwo", "xone"), {"vss": "0", "hi": "0"}) == ["xone vdd 0 0 a one", "xtwo 0 a two"]
+    assert fit_model.top_instances(top, ("xone",), {"a": "a7"}, suffix="7") == ["xone7 vdd vss hi a7 one"]
 
 
 def test_top_instances_of_the_real_top():

@@ -162,4 +162,4 @@ The start-up pair has no inverter: its switch is an NMOS on the bypass gate, off
 
 ## A block deck with the top's old port lists
 
-Run S7 failed the model bench at every corner with "Too few parameters": bench/fit_model.py wrote its reference block's instance lines by hand, and still gave the OTA and the filter the port lists they had before the bypass gate became a port. Fixed first by hand; the reference block now takes those lines from circuit/needlebias.spice itself (`top_instances`, with vss and hi renamed to ground), so it follows the top as its ports change. The deck it writes is the same as before, line for line, and the model bench's figures at tt equal run S8's.
+Run S7 failed the model bench at every corner with "Too few parameters": bench/fit_model.py wrote its reference block's instance lines by hand, and still gave the OTA and the filter the port lists they had before the bypass gate became a port. Fixed first by hand; the reference block and the 30 core copies now take those lines from circuit/needlebias.spice itself (`top_instances`, with vss and hi renamed to ground, and each copy's own loop nets), so they follow the top as its ports change. The decks they write are the same as before, line for line, and the model bench's figures at tt equal run S8's.
