@@ -57,8 +57,7 @@ def worst_dnl(found):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        log = folder / "run.log"
-        if log.exists() and "Transient op started" in log.read_text(errors="replace"):
+        if "Transient op started" in (folder / "run.log").read_text(errors="replace"):
             raise MeasureError("an operating point needed the transient fallback")
         found = group_currents(read_columns(folder / "array_dnl.txt"))
         worst = worst_dnl(found)

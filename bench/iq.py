@@ -17,13 +17,15 @@ def deck(corner, trim_code, name):
     """The inputs and the loads have supplies of their own, so i(vsupply) carries none of their current."""
     levels = runner.code_levels(CODE, 1, trim_code)
     lines = runner.head("needlebias quiescent supply current", corner, transient=True)
+
+    # DUT first, so the sample draws the same die as the trim search
+    lines += ["itest 0 gmtest dc 0", runner.dut_line()]
     lines += [f"vsupply vdd 0 pwl(0 0 {RAMP:g} {corner.vdd:g})",
               f"vhigh high 0 pwl(0 0 {RAMP:g} {corner.vdd:g})",
               f"vload load 0 pwl(0 0 {RAMP:g} {corner.vdd:g})"]
     lines += [f"r{pin} {'high' if levels[pin] else '0'} {pin} {runner.INPUT_OHM:g}" for pin in runner.pins()]
     lines += runner.cml_loads("load")
-    lines += ["itest 0 gmtest dc 0", runner.dut_line(),
-              ".control", "set num_threads=1",
+    lines += [".control", "set num_threads=1", runner.PRECISION,
               "save i(vsupply) i(vout0)",
               f"tran 10n {STOP:g} 0 50n",
               "set wr_singlescale",

@@ -37,6 +37,9 @@ def step_source(name, node, levels, vdd, edge=runner.DATA_EDGE):
 def deck(corner, trim_code, name):
     lines = runner.head("needlebias whole circuit, start-up then codes 0, 12 and 31 in both ranges",
                         corner, transient=True)
+
+    # DUT first, so the sample draws the same die as the trim search
+    lines += ["itest 0 gmtest dc 0", runner.dut_line()]
     lines.append(f"vsupply vdd 0 pwl(0 0 {RAMP:g} {corner.vdd:g})")
 
     # code bits shared by the four outputs, and the range
@@ -52,8 +55,7 @@ def deck(corner, trim_code, name):
     lines += runner.cml_loads()
     currents = " ".join(f"i(vout{output})" for output in range(OUTPUTS))
     voltages = " ".join(f"v(out{output})" for output in range(OUTPUTS))
-    lines += ["itest 0 gmtest dc 0", runner.dut_line(),
-              ".control", "set num_threads=1",
+    lines += [".control", "set num_threads=1", runner.PRECISION,
               f"save {currents} {voltages}",
               f"tran 10n {STOP:g} 0 50n",
               "set wr_singlescale",

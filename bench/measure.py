@@ -74,25 +74,39 @@ def window_mean(time, signal, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(knots)) / 2 / (stop - start))
 
 
-def period_mean(time, signal, period, points=100):
-    """Running mean of `signal` over one whole period, centred, on a uniform grid.
+def _integral_to(time, signal, at):
+    """Integral of the linear interpolant of `signal` from time[0] to each point of `at`.
 
-    Returns (grid, mean). A ripple of that period averages out, and a step is
-    smeared by half a period either way. The grid covers the record less half a
-    period at each end."""
+    ngspice writes a piecewise-linear signal, so this is exact between its own points.
+    A limit that rounding put just outside the record is taken at its end."""
+    at = np.clip(np.asarray(at, dtype=float), time[0], time[-1])
+    steps = np.diff(time)
+    cumulative = np.concatenate([[0.0], np.cumsum((signal[1:] + signal[:-1]) * steps / 2)])
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, time.size - 2)
+    into = at - time[index]
+    slope = (signal[index + 1] - signal[index]) / steps[index]
+    return cumulative[index] + into * (signal[index] + slope * into / 2)
+
+
+def period_mean(time, signal, period):
+    """Running mean of `signal` over one whole period, centred, at the record's own points.
+
+    Returns (centres, mean). The centres are the record's points that lie at least
+    half a period from either end, and the two ends of that span. Each mean is the
+    exact integral of the piecewise-linear record from half a period before its
+    centre to half a period after, so fast edges count at their true width. A ripple
+    of that period averages out, and a step is smeared by half a period either way."""
     time = _finite_array(time, "time")
     signal = _finite_array(signal, "signal", time.size)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise")
     if not (math.isfinite(period) and period > 0) or time[-1] - time[0] < 2 * period:
         raise MeasureError("the record must span at least two periods")
-    step = period / points
-    grid = np.arange(time[0], time[-1] + step / 2, step)
-    values = np.interp(grid, time, signal)
-    # trapezoid integral, then the difference over one period
-    integral = np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) * step / 2)])
-    mean = (integral[points:] - integral[:-points]) / period
-    return grid[:-points] + period / 2, mean
+    first, last = time[0] + period / 2, time[-1] - period / 2
+    centres = np.concatenate([[first], time[(time > first) & (time < last)], [last]])
+    integral = _integral_to(time, signal, np.concatenate([centres - period / 2, centres + period / 2]))
+    mean = (integral[centres.size:] - integral[:centres.size]) / period
+    return centres, mean
 
 
 def crossing_time(time, signal, level):

@@ -19,6 +19,9 @@ def deck(corner, trim_code, name):
     rise, fall = STEPS["up"][0], STEPS["down"][0]
     edge = runner.DATA_EDGE
     lines = runner.head(f"needlebias range switch settling, code {CODE}", corner, transient=True)
+
+    # DUT first, so the sample draws the same die as the trim search
+    lines += ["itest 0 gmtest dc 0", runner.dut_line()]
     lines.append(f"vsupply vdd 0 pwl(0 0 {RAMP:g} {corner.vdd:g})")
     lines.append(f"vrange range 0 pwl(0 0 {rise:g} 0 {rise + edge:g} {corner.vdd:g} "
                  f"{fall:g} {corner.vdd:g} {fall + edge:g} 0)")
@@ -26,8 +29,7 @@ def deck(corner, trim_code, name):
     lines += [line for line in runner.tied_inputs(runner.code_levels(CODE, 0, trim_code)) if not line.startswith("rhi ")]
     lines += runner.cml_loads()
     currents = " ".join(f"i(vout{output})" for output in range(OUTPUTS))
-    lines += ["itest 0 gmtest dc 0", runner.dut_line(),
-              ".control", "set num_threads=1",
+    lines += [".control", "set num_threads=1", runner.PRECISION,
               f"save {currents}",
               f"tran 5n {STEPS['down'][1]:g} 0 20n",
               "set wr_singlescale",

@@ -22,8 +22,13 @@ CML_SWING = 0.15
 # 4 MHz data keeps a 64 us transient near a minute. Averages must span whole periods.
 DATA_PERIOD = 250e-9
 DATA_EDGE = 1e-9
+# wrdata's default six digits merge transient points closer than 0.1 ns once past 10 us,
+# and a record whose time does not rise cannot be averaged
+PRECISION = "set numdgt=12"
 OUTPUT_LOW = 0.3
 OUTPUT_HIGH = 1.0
+# element letters of subcircuits and of devices that take a model, whose mismatch the kit draws in netlist order
+DRAWN_ELEMENTS = "xmnqdj"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter|too (few|many) parameters")
 
@@ -89,19 +94,21 @@ def tied_inputs(levels):
     return [f"r{pin} {'vdd' if levels.get(pin, 0) else '0'} {pin} {INPUT_OHM:g}" for pin in pins()]
 
 
-def cml_loads(supply="vdd"):
+def cml_loads(supply="vdd", switching=range(OUTPUTS), period=DATA_PERIOD, edge=DATA_EDGE, start=DATA_PERIOD / 4):
     """A CML pair from `supply` on each output, read through vout<k> from out<k> to the pair's tail.
 
-    inn of every pair sits at the common mode and inp carries the data, both behind 1 kOhm.
+    inn of every pair sits at the common mode. inp of the outputs in `switching` carries the
+    data from `start`, and that of the others sits at the common mode, all behind 1 kOhm.
     i(vout<k>) is negative while out<k> sinks current, as with the held outputs."""
     half = CML_SWING / 2
-    width = DATA_PERIOD / 2 - DATA_EDGE
+    width = period / 2 - edge
     lines = [f".include {CML_LOAD}",
              f"vcml_cm {supply} cml_cm dc {CML_DROP:g}",
-             f"vcml_data cml_data cml_cm pulse({-half:g} {half:g} {DATA_PERIOD / 4:g} {DATA_EDGE:g} {DATA_EDGE:g} "
-             f"{width:g} {DATA_PERIOD:g})"]
+             f"vcml_data cml_data cml_cm pulse({-half:g} {half:g} {start:g} {edge:g} {edge:g} "
+             f"{width:g} {period:g})"]
     for output in range(OUTPUTS):
-        lines += [f"rcml_inp{output} cml_data cml_inp{output} {INPUT_OHM:g}",
+        inp = "cml_data" if output in switching else "cml_cm"
+        lines += [f"rcml_inp{output} {inp} cml_inp{output} {INPUT_OHM:g}",
                   f"rcml_inn{output} cml_cm cml_inn{output} {INPUT_OHM:g}",
                   f"xload{output} {supply} 0 tail{output} cml_inp{output} cml_inn{output} cml_load",
                   f"vout{output} out{output} tail{output} dc 0"]
@@ -119,16 +126,42 @@ def code_levels(code, hi, trim):
     return levels
 
 
+def check_dut_first(lines):
+    """Raise when an instance of a subcircuit or a kit device comes before xdut.
+
+    The kit draws mismatch in netlist order, so such a deck would simulate another
+    die of the sample than the trim search, whose xdut is its first instance."""
+    text = re.sub(r"\n\s*\+", " ", "\n".join(lines))
+    block, earlier = None, None
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if block:
+            block = None if words[0] == block else block
+            continue
+        if words[0] in (".subckt", ".control"):
+            block = ".ends" if words[0] == ".subckt" else ".endc"
+        elif words[0] == "xdut":
+            if earlier:
+                raise SimulationError(f"{earlier} comes before xdut, so the deck would draw another die than the trim search")
+            return
+        elif words[0][0] in DRAWN_ELEMENTS and not earlier:
+            earlier = words[0]
+
+
 def run(lines, name, folder):
     """Write deck `name`.sp in `folder`, run ngspice on one thread, and return its log.
 
-    Raises SimulationError when ngspice fails or its log shows an error."""
+    Raises SimulationError when the deck places an instance before xdut, when
+    ngspice fails, or when its log shows an error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
+    check_dut_first(lines)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": os.environ.get("PDK", "ihp-sg13g2"), "OMP_NUM_THREADS": "1"})
+                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = ERRORS.search(log)

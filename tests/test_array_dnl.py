@@ -15,9 +15,11 @@ def columns(low=None, high=None):
     return np.array([[0.0, 0.0, *(-low.ravel())], [1.0, 1.0, *(-high.ravel())]])
 
 
-def write(folder, array):
+def write(folder, array, log="Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"):
     lines = [" ".join(f"{value: .10e}" for value in row) for row in array]
     (folder / "array_dnl.txt").write_text("\n".join(lines) + "\n")
+    if log is not None:
+        (folder / "run.log").write_text(log)
 
 
 # code currents and DNL
@@ -120,6 +122,8 @@ def test_main_prints_figure(tmp_path, monkeypatch, capsys):
 
 
 def test_main_fails_without_file(tmp_path, monkeypatch):
+    write(tmp_path, columns())
+    (tmp_path / "array_dnl.txt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert array_dnl.main() == 1
 
@@ -137,3 +141,10 @@ def test_main_fails_after_transient_fallback(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text("Warning: Transient op started\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert array_dnl.main() == 1
+
+
+def test_main_fails_without_log(tmp_path, monkeypatch, capsys):
+    write(tmp_path, columns(), log=None)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert array_dnl.main() == 1
+    assert "run.log" in capsys.readouterr().err

@@ -20,17 +20,28 @@ def test_size_from_gm_id_and_from_width():
     assert fixed["gm_id"] == pytest.approx(20)
 
 
-def startup_columns(final_currents, tau=1e-6, ripple=0.0):
-    """Supply on a 10 us ramp and currents that rise from 9 us with time constant tau.
+def bypass_gate(time, opens, rate=0.1e6):
+    """A bypass gate that follows the supply, then falls at 0.1 V/us through BYPASS_OPEN at `opens`.
+
+    With `opens` None it stays high."""
+    gate = np.minimum(time / 10e-6, 1)
+    if opens is not None:
+        gate = np.clip(np.minimum(gate, startup.BYPASS_OPEN + rate * (opens - time)), 0, None)
+    return gate
+
+
+def startup_columns(final_currents, tau=1e-6, ripple=0.0, stop=30e-6, opens=20e-6):
+    """Supply on a 10 us ramp, currents that rise from 9 us with time constant tau, and the bypass gate.
 
     `ripple` adds a square wave of the data period, as the loads' edges do."""
-    time = np.linspace(0, 30e-6, 6001)
+    time = np.linspace(0, stop, round(stop / 5e-9) + 1)
     supply = np.minimum(time / 10e-6, 1) * 1.2
     columns = [time, supply]
     wave = np.where((time % runner.DATA_PERIOD) < runner.DATA_PERIOD / 2, 1.0, -1.0)
     for final in final_currents:
         on = np.clip(time - 9e-6, 0, None)
         columns.append(-final * (1 - np.exp(-on / tau)) * (1 + ripple * wave))
+    columns.append(bypass_gate(time, opens))
     return np.column_stack(columns)
 
 
@@ -47,8 +58,9 @@ def test_startup_settling_ignores_the_loads_edges():
 
 
 def test_startup_slowest_output_both_orders():
-    slow = np.column_stack([startup_columns([5e-6] * 4)[:, :5], startup_columns([5e-6], tau=2e-6)[:, 2]])
-    reordered = slow[:, [0, 1, 5, 3, 4, 2]]
+    slow = startup_columns([5e-6] * 4)
+    slow[:, 5] = startup_columns([5e-6], tau=2e-6)[:, 2]
+    reordered = slow[:, [0, 1, 5, 3, 4, 2, 6]]
     assert startup.settling(slow, 5e-6) == pytest.approx(9.21e-6, rel=0.01)
     assert startup.settling(reordered, 5e-6) == startup.settling(slow, 5e-6)
 
@@ -67,7 +79,80 @@ def test_startup_supply_never_good_fails():
 
 def test_startup_missing_column_fails():
     with pytest.raises(MeasureError):
-        startup.settling(startup_columns([5e-6] * 4)[:, :5], 5e-6)
+        startup.settling(startup_columns([5e-6] * 4)[:, :6], 5e-6)
+
+
+# start-up: the filter's bypass before the final window
+
+def test_bypass_opened_in_time():
+    columns = startup_columns([5e-6] * 4, opens=20e-6)
+    assert startup.bypass_open_time(columns) == pytest.approx(20e-6, abs=1e-12)
+    assert startup.bypass_open_in_time(columns)
+
+
+def test_bypass_opened_late():
+    # inside the final microsecond, and just before it
+    late = startup_columns([5e-6] * 4, opens=29.5e-6)
+    assert startup.bypass_open_time(late) == pytest.approx(29.5e-6, abs=1e-12)
+    assert not startup.bypass_open_in_time(late)
+    assert startup.bypass_open_in_time(startup_columns([5e-6] * 4, opens=28.9e-6))
+
+
+def test_bypass_never_opened():
+    columns = startup_columns([5e-6] * 4, opens=None)
+    assert startup.bypass_open_time(columns) is None
+    assert not startup.bypass_open_in_time(columns)
+    # still falling at the end
+    assert startup.bypass_open_time(startup_columns([5e-6] * 4, opens=31e-6)) is None
+
+
+def test_bypass_last_fall_counts():
+    columns = startup_columns([5e-6] * 4, opens=15e-6)
+    time = columns[:, 0]
+    columns[(time > 25e-6) & (time < 29.2e-6), -1] = 0.5
+    assert startup.bypass_open_time(columns) == pytest.approx(29.2e-6, abs=5e-9)
+    assert not startup.bypass_open_in_time(columns)
+
+
+def test_bypass_missing_or_flat_column_fails():
+    columns = startup_columns([5e-6] * 4)
+    with pytest.raises(MeasureError):
+        startup.bypass_open_time(columns[:, :6])
+    columns[:, -1] = 0.0
+    with pytest.raises(MeasureError):
+        startup.bypass_open_time(columns)
+
+
+def fake_startup_runs(monkeypatch, opens):
+    """runner.run stand-in that writes a record of the deck's length with the bypass opening at `opens`."""
+    stops = []
+
+    def write(lines, name, folder):
+        stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
+        stops.append(stop)
+        np.savetxt(folder / f"{name}.txt", startup_columns([5e-6] * 4, stop=stop, opens=opens))
+        return ""
+
+    monkeypatch.setattr(runner, "run", write)
+    return stops
+
+
+def test_startup_runs_longer_until_the_bypass_opens(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "header": "h.spice", "netlist": "n.spice", "folder": tmp_path})()
+    stops = fake_startup_runs(monkeypatch, opens=45e-6)
+    settle, after = startup.run_case(corner, 0, 0, 8, 10e-6)
+    assert stops == pytest.approx([30e-6, 50e-6])
+    assert after == pytest.approx(40e-6)
+    assert settle == pytest.approx(4.605e-6, rel=0.01)
+
+
+def test_startup_fails_when_the_bypass_never_opens(monkeypatch, tmp_path):
+    corner = type("Corner", (), {"vdd": 1.2, "header": "h.spice", "netlist": "n.spice", "folder": tmp_path})()
+    stops = fake_startup_runs(monkeypatch, opens=None)
+    with pytest.raises(MeasureError):
+        startup.run_case(corner, 1, 31, 8, 10e-6)
+    assert stops == pytest.approx([30e-6, 50e-6, 90e-6])
+    assert len(stops) == 1 + startup.LONGER_RUNS
 
 
 def test_startup_ramp_option():
@@ -84,6 +169,10 @@ def test_startup_deck_follows_the_ramp():
     lines = startup.deck(corner, 0, 31, 8, "x", ramp=1e-6)
     assert "vsupply vdd 0 pwl(0 0 1e-06 1.2)" in lines
     assert any(line.startswith("tran ") and line.split()[2] == "2.1e-05" for line in lines)
+    longer = startup.deck(corner, 0, 31, 8, "x", ramp=1e-6, after=40e-6)
+    assert any(line.startswith("tran ") and line.split()[2] == "4.1e-05" for line in longer)
+    saved = next(line for line in lines if line.startswith("wrdata ")).split()[2:]
+    assert len(saved) == startup.COLUMNS - 1 and saved[-1] == "v(xdut.bypass)"
 
 
 def main_columns(scale=None, voltage=0.6, ripple=0.0):

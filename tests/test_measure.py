@@ -273,11 +273,62 @@ def test_period_mean_keeps_a_step_within_half_a_period():
     assert np.interp(5e-6, grid, mean) == pytest.approx(1.5, abs=0.02)
 
 
-def test_period_mean_short_or_garbled_fails():
-    time = np.linspace(0, 1e-6, 101)
+def edge_record(period=250e-9, periods=12, rise=0.2113, fall=0.5371, edge=1e-12, low=1.0, high=3.0):
+    """A pulse train with 1 ps edges, sampled coarsely on the flats and crowded at the edges.
+
+    Returns time, signal and the exact one-period mean."""
+    crowd = np.array([0, 1e-12, 3e-12, 10e-12, 40e-12, 0.2e-9, 1e-9, 4e-9])
+    points = [np.arange(0, periods * period, 37e-9)]
+    for number in range(periods):
+        for start in (rise, fall):
+            at = (number + start) * period
+            points += [at - crowd, at + edge + crowd]
+    time = np.unique(np.clip(np.concatenate(points + [[periods * period]]), 0, periods * period))
+    vertices = [(0.0, low)]
+    for number in range(periods):
+        vertices += [((number + rise) * period, low), ((number + rise) * period + edge, high),
+                     ((number + fall) * period, high), ((number + fall) * period + edge, low)]
+    vertices.append((periods * period, low))
+    signal = np.interp(time, *zip(*vertices))
+    return time, signal, low + (high - low) * (fall - rise)
+
+
+def test_period_mean_exact_with_fast_edges():
+    period = 250e-9
+    time, signal, exact = edge_record(period)
+    centres, mean = measure.period_mean(time, signal, period)
+    assert np.allclose(mean, exact, rtol=1e-9, atol=0)
+    assert exact == pytest.approx(1.6516)
+    # swapped edges: high where it was low
+    _, swapped, other = edge_record(period, low=3.0, high=1.0)
+    assert other == pytest.approx(2.3484)
+    assert np.allclose(measure.period_mean(time, swapped, period)[1], other, rtol=1e-9, atol=0)
+
+
+def test_period_mean_of_a_ramp_on_an_uneven_grid():
+    period = 250e-9
+    generator = np.random.default_rng(7)
+    time = np.unique(np.concatenate([[0, 3e-6], generator.uniform(0, 3e-6, 400)]))
+    signal = 2.0 + 3e5 * time
+    centres, mean = measure.period_mean(time, signal, period)
+    assert centres[0] == pytest.approx(period / 2)
+    assert centres[-1] == pytest.approx(3e-6 - period / 2)
+    inner = time[(time > period / 2) & (time < 3e-6 - period / 2)]
+    assert np.array_equal(centres[1:-1], inner)
+    assert np.allclose(mean, 2.0 + 3e5 * centres, rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("time, signal, period", [
+    (np.linspace(0, 1e-6, 101), np.ones(101), 0.6e-6),
+    (np.linspace(0, 1e-6, 101), np.ones(101), 0),
+    (np.linspace(0, 1e-6, 101), np.ones(101), -0.1e-6),
+    (np.linspace(0, 1e-6, 101), np.ones(101), math.nan),
+    (np.linspace(0, 1e-6, 101)[::-1], np.ones(101), 0.1e-6),
+    (np.linspace(0, 1e-6, 101), np.ones(100), 0.1e-6),
+    (np.linspace(0, 1e-6, 101), np.where(np.arange(101) == 50, math.nan, 1.0), 0.1e-6),
+    (np.concatenate([np.linspace(0, 0.5e-6, 51), np.linspace(0.5e-6, 1e-6, 51)]), np.ones(102), 0.1e-6),
+    ("abc", "def", 0.1e-6),
+])
+def test_period_mean_short_or_garbled_fails(time, signal, period):
     with pytest.raises(MeasureError):
-        measure.period_mean(time, np.ones(101), 0.6e-6)
-    with pytest.raises(MeasureError):
-        measure.period_mean(time, np.ones(101), 0)
-    with pytest.raises(MeasureError):
-        measure.period_mean(time[::-1], np.ones(101), 0.1e-6)
+        measure.period_mean(time, signal, period)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import dnl  # noqa: E402
 import runner  # noqa: E402
+import startup  # noqa: E402
 from measure import figures_from_log, period_mean, read_columns, return_ratio  # noqa: E402
 
 CONFIG = "signoff/needlebias.toml"
@@ -127,10 +128,10 @@ def plot_startup(folder):
     figure, axis = plt.subplots(figsize=(6, 4))
     for hi in (0, 1):
         for code in (0, 31):
-            columns = read_columns(folder / f"startup_hi{hi}_code{code}.txt", 6)
+            columns = read_columns(folder / f"startup_hi{hi}_code{code}.txt", startup.COLUMNS)
             nominal = (4 + code) * 1.25e-6 * (4 if hi else 1)
             # averaged over one data period of the CML load, as the bench measures it
-            time, current = period_mean(columns[:, 0], -columns[:, 2], runner.DATA_PERIOD, points=20)
+            time, current = period_mean(columns[:, 0], -columns[:, 2], runner.DATA_PERIOD)
             axis.plot(time * 1e6, current / nominal, label=f"hi {hi}, code {code}")
     axis.plot(columns[:, 0] * 1e6, columns[:, 1] / 1.2, "k--", linewidth=0.8, label="vdd / 1.2 V")
     axis.set_ylim(-0.1, 1.6)
