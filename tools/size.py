@@ -80,6 +80,10 @@ CRITERIA = {
         {"devices": r"xcas[0-5]_\d+", "label": "xcas*",
          "reason": "minimum L for off leakage, W/L 23 for VDSAT 0.155 V at 7 uA at ff_hot"},
         {"devices": r"xinv[np]\d|xpass[np]\d|xpull\d", "label": "inverters, switches", "reason": "minimum logic and switches, no DC current"},
+        {"devices": r"xbalance\d_\d+", "label": "xbalance*_*",
+         "reason": "the unit's L, half its area per unit, channel charge that follows the units', sized on the xtalk bench"},
+        {"devices": r"xbalance_(low|high)\d", "label": "balance switches",
+         "reason": "minimum L for the highest VT, so their leakage stays out of the base drain"},
     ],
 }
 

@@ -42,10 +42,10 @@ xcas_bias vdd vss nmir vcas cas_bias
 xarray vss nmir r0 r1 r2 r3 r4 r5 r6 r7
 + d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 mirror_array
-xsink0 vdd vss vcas out0 d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 c0 c1 c2 c3 c4 sink
-xsink1 vdd vss vcas out1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 fixed fixed fixed fixed fixed sink
-xsink2 vdd vss vcas out2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 fixed fixed fixed fixed fixed sink
-xsink3 vdd vss vcas out3 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 fixed fixed fixed fixed fixed sink
+xsink0 vdd vss vcas nmir out0 d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 c0 c1 c2 c3 c4 sink
+xsink1 vdd vss vcas nmir out1 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 fixed fixed fixed fixed fixed sink
+xsink2 vdd vss vcas nmir out2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 fixed fixed fixed fixed fixed sink
+xsink3 vdd vss vcas nmir out3 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 fixed fixed fixed fixed fixed sink
 xwire_nmir nmir vss cparasitic c=150f
 xwire_vcas vcas vss cparasitic c=150f
 
