@@ -15,7 +15,9 @@ OUTPUTS = runner.OUTPUTS
 VICTIM_CODE = 12
 RAMP = 10e-6
 # The filter's bypass opens 1 to 25 us after the start-up lets go, and pgf still moves while it
-# does, so the first step waits for it and the bench fails when it has not opened by then.
+# does, so the first step waits for it. A range whose bypass is still closed a microsecond before
+# the first step runs again with the whole timeline DELAY later, then 3 x DELAY later (the bypass
+# opened 33.3 us into the run at the crossing ss_cold_high), and the bench fails after that.
 STEP_UP = 34e-6
 STEP_DOWN = 38e-6
 DATA_START = 42e-6
@@ -28,9 +30,12 @@ BAND = 0.01
 DATA_PERIOD = 10e-9
 DATA_EDGE = 0.5e-9
 DATA_SETTLE = 0.3e-6
+DELAY = 30e-6
+LONGER_RUNS = 2
 
 
-def deck(corner, hi, trim_code, name):
+def deck(corner, hi, trim_code, name, delay=0.0):
+    """The crosstalk deck of one range, its steps, data and end `delay` later than the first run's."""
     lines = runner.head(f"needlebias crosstalk, hi {hi}", corner, transient=True)
 
     # DUT first, so the sample draws the same die as the trim search
@@ -39,7 +44,8 @@ def deck(corner, hi, trim_code, name):
 
     # out0's code bits, stepped together
     for bit in range(runner.CODE_BITS):
-        lines.append(main_bench.step_source(f"vbit{bit}", f"bit{bit}", [(STEP_UP, 1), (STEP_DOWN, 0)], corner.vdd))
+        lines.append(main_bench.step_source(f"vbit{bit}", f"bit{bit}", [(STEP_UP + delay, 1), (STEP_DOWN + delay, 0)],
+                                            corner.vdd))
         lines.append(f"rcode0_{bit} bit{bit} code0_{bit} {runner.INPUT_OHM:g}")
 
     # the other outputs, the range and the trim, tied through the supply
@@ -48,23 +54,28 @@ def deck(corner, hi, trim_code, name):
 
     # out0's pair switches once the steps are done; the others stay still, so a deviation of
     # their current is the coupling alone
-    lines += runner.cml_loads(switching=(0,), period=DATA_PERIOD, edge=DATA_EDGE, start=DATA_START)
+    lines += runner.cml_loads(switching=(0,), period=DATA_PERIOD, edge=DATA_EDGE, start=DATA_START + delay)
     currents = " ".join(f"i(vout{output})" for output in range(OUTPUTS))
     lines += [".control", "set num_threads=1", runner.PRECISION,
               f"save v(xdut.bypass) {currents}",
-              f"tran 1n {STOP:g} 0 20n",
+              f"tran 1n {STOP + delay:g} 0 20n",
               "set wr_singlescale",
               f"wrdata {name}.txt v(xdut.bypass) {currents}",
               ".endc"]
     return lines
 
 
-def check_bypass(time, gate, before=STEP_UP - REFERENCE):
-    """Raise unless the filter's bypass gate is under BYPASS_OPEN from `before` to the end."""
+def bypass_open(time, gate, before=STEP_UP - REFERENCE):
+    """True when the filter's bypass gate is under BYPASS_OPEN from `before` to the end."""
     late = time >= before
     if not late.any():
         raise MeasureError("the record ends before the first step")
-    if np.max(gate[late]) >= BYPASS_OPEN:
+    return bool(np.max(gate[late]) < BYPASS_OPEN)
+
+
+def check_bypass(time, gate, before=STEP_UP - REFERENCE):
+    """Raise unless the filter's bypass gate is under BYPASS_OPEN from `before` to the end."""
+    if not bypass_open(time, gate, before):
         raise MeasureError(f"the filter's bypass has not opened {before * 1e6:g} us into the run")
 
 
@@ -97,19 +108,19 @@ def data_shift(time, current, start=DATA_START, settle=DATA_SETTLE, period=DATA_
     return busy / quiet - 1
 
 
-def victims(columns):
-    """{(output, step): (peak, settle)} of out1 to out3, and {output: data shift}."""
+def victims(columns, delay=0.0):
+    """{(output, step): (peak, settle)} of out1 to out3, and {output: data shift}, on a timeline `delay` late."""
     if columns.ndim != 2 or columns.shape[1] != 2 + OUTPUTS:
         raise MeasureError("expected time, bypass gate and four output currents")
     time = columns[:, 0]
-    check_bypass(time, columns[:, 1])
-    steps = {"up": (STEP_UP, STEP_DOWN), "down": (STEP_DOWN, DATA_START)}
+    check_bypass(time, columns[:, 1], STEP_UP + delay - REFERENCE)
+    steps = {"up": (STEP_UP + delay, STEP_DOWN + delay), "down": (STEP_DOWN + delay, DATA_START + delay)}
     responses, shifts = {}, {}
     for output in range(1, OUTPUTS):
         current = -columns[:, 2 + output]
         for name, (step, stop) in steps.items():
             responses[(output, name)] = step_response(time, current, step, stop)
-        shifts[output] = data_shift(time, current)
+        shifts[output] = data_shift(time, current, start=DATA_START + delay)
     return responses, shifts
 
 
@@ -123,15 +134,28 @@ def worst(responses, shifts):
     return peaks, settles, max(abs(value) for value in shifts.values())
 
 
+def run_range(corner, hi, trim_code):
+    """Worst figures of one range, and the delay of the run that gave them.
+
+    A run whose bypass is still closed before the first step runs again later, LONGER_RUNS times at most."""
+    name = f"xtalk_hi{hi}"
+    for run in range(LONGER_RUNS + 1):
+        delay = DELAY * (2 ** run - 1)
+        runner.run(deck(corner, hi, trim_code, name, delay), name, corner.folder)
+        columns = read_columns(corner.folder / f"{name}.txt", 2 + OUTPUTS)
+        if bypass_open(columns[:, 0], columns[:, 1], STEP_UP + delay - REFERENCE):
+            return worst(*victims(columns, delay)), delay
+    raise MeasureError(f"hi {hi}: the filter's bypass had not opened "
+                       f"{(STEP_UP + delay - REFERENCE) * 1e6:g} us into the last run")
+
+
 def main():
     try:
         corner = runner.Corner()
         trim_code, _ = trim.search(corner)
-        figures = {}
+        figures, delays = {}, {}
         for hi in (0, 1):
-            name = f"xtalk_hi{hi}"
-            runner.run(deck(corner, hi, trim_code, name), name, corner.folder)
-            figures[hi] = worst(*victims(read_columns(corner.folder / f"{name}.txt", 2 + OUTPUTS)))
+            figures[hi], delays[hi] = run_range(corner, hi, trim_code)
     except (runner.SimulationError, MeasureError, OSError) as error:
         return runner.fail(str(error))
     print(f"trim_code = {trim_code}")
@@ -141,6 +165,7 @@ def main():
             print(f"peak_{range_name}_{step}_pct = {100 * peaks[step]:.3f}")
             print(f"settle_{range_name}_{step}_us = {1e6 * settles[step]:.4f}")
         print(f"data_{range_name}_pct = {100 * shift:.4f}")
+        print(f"delay_{range_name}_us = {1e6 * delays[hi]:g}")
     print(f"peak_pct = {100 * max(max(peaks.values()) for peaks, _, _ in figures.values()):.3f}")
     print(f"settle_us = {1e6 * max(max(settles.values()) for _, settles, _ in figures.values()):.4f}")
     print(f"data_pct = {100 * max(shift for _, _, shift in figures.values()):.4f}")
