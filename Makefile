@@ -44,10 +44,20 @@ main: netlists gds | venv
 pytest: | venv
 	$(PYTHON) -m pytest -q tests
 
+# The two small configurations run beside the whole circuit's, on one core each, because its
+# last, longest benches leave cores idle. Each writes its own log, printed when all three are done,
+# and any one that fails fails the target.
 signoff: netlists gds | venv
-	signoff run $(CONFIG)
-	signoff run signoff/mirror_array.toml
-	signoff run signoff/needlebias_ss_hot_low.toml
+	@mkdir -p build/signoff-logs
+	@signoff run signoff/mirror_array.toml -j 1 > build/signoff-logs/mirror_array.log 2>&1 & array=$$!; \
+	signoff run signoff/needlebias_ss_hot_low.toml -j 1 > build/signoff-logs/needlebias_ss_hot_low.log 2>&1 & hot=$$!; \
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$array || status=1; \
+	echo "== signoff/mirror_array.toml"; cat build/signoff-logs/mirror_array.log; \
+	wait $$hot || status=1; \
+	echo "== signoff/needlebias_ss_hot_low.toml"; cat build/signoff-logs/needlebias_ss_hot_low.log; \
+	exit $$status
 
 test: pytest signoff
 

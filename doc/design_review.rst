@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in the needlebias architecture was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. A review of the first whole circuit (commit cc04761), made with simulations of its own benches at the three sign-off corners, added the cases D1 to D8, and the crossing run X3 added D9. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
+The plan in the needlebias architecture was reviewed by reading, before any circuit was drawn, against the specification and the locked rows. Each finding below was worked through as a concrete case, and the plan was changed where the case held. A second reading of the plan added the cases P1 and P2. A review of the first whole circuit (commit cc04761), made with simulations of its own benches at the three sign-off corners, added the cases D1 to D8, and the crossing run X3 added D9. A second review of the circuit and its benches (commit 7a70ec8), which ran cases that no row judged and read the benches against them, added the cases E1 to E8. The last column names the bench or test that covers each finding, and the README's table of results gives the runs.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,44 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
      - misses a project row at one crossing, outside CI
      - A start-up pair in the OTA, a second pair with its own tail copy and load, switched on by the bypass gate, doubles the slew while the filter's capacitor is on pg. Held on, it moves the core current by -0.04 to +0.07%. Three other forms failed (doc/failures.md). The case is kept as the row startup_fast_ramp of signoff/needlebias_ss_hot_low.toml, which CI runs.
      - startup_fast at the six crossings (run X4), at ss_hot_low in CI (signoff/needlebias_ss_hot_low.toml, run H1) and at the sign-off corners; bench/blocks/boost_offset.sp (run B1)
+   * - E1
+     - The loop in its start-up state, with the filter's bypass still closed (its 10 pF on pg) and the OTA's start-up pair on, has 59.65 degrees of phase margin at the corner fs (1.32 V, 85 C, bcs) at trim code 0, and 60.01 at ss_cold, code 0. No row judged that state.
+     - unjudged state, thin margin
+     - The loop bench also runs each of its trim codes on a copy of the top with the net bypass held at vdd, and the project's own row loop_pm_startup holds the worst at 55 degrees or more.
+     - loop bench, row loop_pm_startup at every sign-off corner (run S9: 60.01 to 61.51 degrees, the worst at ss_cold at trim code 0) and at the six crossings (run X5: 56.49 to 69.11 degrees, the worst at ss_cold_bcs); tests/test_loop_copy.py
+   * - E2
+     - bench/measure.py's period mean resampled the record on a grid of a hundredth of a period before averaging, so the loads' 1 ns data edges aliased: 0.04 to 0.10% at code 0, 0.47% with 50 ps edges, and the 100 us ramp read 7.18 us where the exact mean gives 6.73 us.
+     - wrong figure
+     - The mean integrates the record's own piecewise-linear points exactly over each period, centred on each point. Every transient bench also writes its record with twelve digits, since six merged points 10 ps apart.
+     - tests/test_measure.py (a pulse train with 1 ps edges on an uneven grid, which the old mean missed by 0.7%); startup and rangesw at every corner (run S9); the 100 us ramp (run R4: 6.589 us at ff_hot, still over the 5 us of its pending row)
+   * - E3
+     - main, rangesw, startup and iq put the CML loads, which are kit devices, before the DUT. The kit draws mismatch in netlist order, so a mismatch sample simulated another die than the one its trim search had trimmed (replica gm 100.534 against 101.728 uS at ss_cold on one seed).
+     - a sample judged the wrong die
+     - Every deck puts the DUT first, and bench/runner.py refuses to run a deck with a subcircuit or device instance before xdut. At tt, two mismatch samples of the main deck turned into the trim search's sweep give the search's own G at the trim code (102.8908 and 103.5362 uS), where the old order gave +0.17% and -1.58%.
+     - tests/test_deck_order.py (every bench's deck and the trim search start with the same xdut line; decks with a load first are refused)
+   * - E4
+     - bench/startup.py took the final current from the last microsecond of a record that ends 20 us after the ramp, while the filter's bypass may open up to 25 us after release and moves the outputs as it does.
+     - a wrong figure could pass
+     - The bench saves the bypass gate. A case whose gate is not under 50 mV before the final window runs again, 40 and then 80 us after the ramp, and the bench fails if it is still closed.
+     - tests/test_benches.py (opened in time, late, never, a missing column); startup and startup_fast print the time each case ran (run S9)
+   * - E5
+     - bench/array_dnl.py skipped its check for a transient operating point when run.log was missing.
+     - a check that could not run passed
+     - A missing log fails the bench.
+     - tests/test_array_dnl.py
+   * - E6
+     - The README's line figure of run L2 came from a block deck that includes the schematic array while the text spoke of the extracted one (1.79% against 1.74% in the review), and its array_dnl of run A1 (0.166 LSB) was not what the array's configuration gives now (0.1748 LSB), since the reference block it includes had changed.
+     - figures not of the commit they describe
+     - bench/blocks/corner.py takes `--extracted` to simulate Magic's netlist of the array, and every figure in the README and the datasheet names its run on the commit it describes. Run L4, the line deck at ff_hot, trim code 3, code 0, low range: 1.7354% on the circuits of run S9 with either array, and 1.7360% on commit 7a70ec8 with the schematic one; the 1.79% of the review was not reproduced.
+     - runs L4 (line, extracted and schematic), A2 (array_dnl) and S9
+   * - E7
+     - vcas is shared by all outputs with no decoupling. With out1 to out3 at code 12 driving their CML pairs, out0 stepping from code 0 to 31 took out1 down by 72 to 79% for 1 to 2 ns and kept it outside 1% for 0.5 to 1.1 us, through a 140 to 242 mV dip of vcas and a 6 mV kick of nmir. The step back gave +12 to +17%.
+     - the outputs are not independent
+     - Each sink's switched groups take their cascode bias from a node of their own (100 kOhm, 1 pF), 50 kOhm slows the group's cascode gates, and NMOS capacitors on nmir switched opposite to each group give back the units' channel charge (doc/failures.md has the eight forms that failed). The project's own rows xtalk_peak (10% at most) and xtalk_settle (1 us at most) judge it in both ranges.
+     - xtalk bench at every sign-off corner (run S9: 5.62 to 7.55%, every output back within 1% after 0.083 to 0.125 us) and at the six crossings (runs X5 and X5b: 5.50 to 8.70%, back within 1% after 0.063 to 0.144 us); tests/test_xtalk.py
+   * - E8
+     - On a fresh clone `make main` stopped at "No module named 'gdstk'" and `make test` at "No module named pytest", because only .ci/run made the Python environment.
+     - the README's commands fail
+     - Every make target first makes the venv build/venv from requirements.txt, once, and puts it first on PATH, so the benches that signoff starts use it as well. .ci/run checks the machine's tools and calls `make test`.
+     - `make pytest` and `make main` on a fresh clone with an empty HOME; .ci/run on a clean clone
+

@@ -26,6 +26,8 @@ The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the 
 
 The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. During start-up a kick pulls the filtered node down and an NMOS bypass ties it to pg. The bypass stays closed after the start-up releases, and its gate is let down slowly by a small copy of the core current, so it opens 1 to 25 us later, once pg has settled. The reference branch takes a 10 uA copy from pgf, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. nmir then has to rise by about 0.1 V with only two slices to lift the gates of 148 units, so a rising hi also fires a pulse of about 0.18 us (an rppd into a cap_cmim, and a NAND) that turns on a small PMOS into nmir and brings most of that charge. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
 
+A code step on one output must leave the others alone, although all of them share vcas and nmir. Each sink's switched groups take their cascode bias from a node of their own, vcas through about 100 kOhm with 1 pF to vss, so the charge that newly switched cascode gates draw does not come from the shared vcas, and the always-on base group stays on vcas itself. About 50 kOhm of rppd into each group's cascode gates makes its unit drains move in 5 to 10 ns, because in the drawn array a drain track runs beside other outputs' tracks. The units of an off group sit at VDS = 0 and hold about twice the channel charge of a saturated unit, which they take from nmir as the group turns off and give back as it turns on. NMOS capacitors on nmir, one 6.4 / 5 um for every two units at the units' L, have their source and drain switched between vss (group on) and the base drain (group off), so they hold the complement and nmir sees almost no net charge. A step of one output from code 0 to 31 and back moves each other output by at most 7.5%, for a few ns, and all are back within 1% after 0.13 us (run S9).
+
 The unit NMOS of the reference slices and the outputs form the drawn array, mirror_array (layout/mirror_array.py). It is a grid of 10 x 15 identical 8 / 5 um units in one orientation inside a ring of dummies, 112.7 x 125.6 um. Units are placed in point-symmetric pairs, so every group of two or more units has its centroid on the array's centre, and the four single units sit nearest the centre. Substrate ties to vss run below every row and at both sides. Each row has a Metal2 track for every drain net in it, and vertical Metal3 trunks join the rows. Every whole-circuit bench simulates this array as extracted by Magic.
 
 ![mirror_array layout](doc/plots/mirror_array_layout.png)
@@ -49,31 +51,34 @@ Inputs are CMOS levels of the same vdd. The pin gmtest is an addition to the por
 
 ## Results
 
-Every figure below comes from run S8, `signoff run signoff/needlebias.toml -j 6` on the commit that added the OTA's start-up pair, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 13 and 3 at the three corners), and the outputs of the main, startup and rangesw benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF PASS, with both planted circuit faults caught. Run A1, `signoff run signoff/mirror_array.toml` on commit 99db4ee, whose array is unchanged since, ends in SIGNOFF PASS as well. doc/datasheet.md has the figures behind each row and the main curves.
+Every figure below comes from run S9, `signoff run signoff/needlebias.toml -j 6` on the commit that gave each sink its own cascode bias and the charge balance on nmir, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 13 and 3 at the three corners), and the outputs of the main, startup, rangesw and xtalk benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF PASS, with both planted circuit faults caught. Run A2, `signoff run signoff/mirror_array.toml` on the same commit, ends in SIGNOFF PASS as well. doc/datasheet.md has the figures behind each row and the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | gm_trimmed: replica gm after one trim at 27 C, at 0, 27 and 85 C | 90 to 110 uS | 96.62 to 100.57 | 98.10 to 102.23 | 96.84 to 100.84 | met, schematic |
-| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.221 | 0.247 | 0.174 | met, schematic, array extracted |
-| output_match: sigma of the output-to-output difference, code 12, low range, 30 samples | 1.0% | 0.44% | | | met, schematic, array extracted |
+| dnl: worst DNL, both ranges, four outputs, 20 mismatch samples | 0.5 LSB | 0.212 | 0.236 | 0.166 | met, schematic, array extracted |
+| output_match: sigma of the output-to-output difference, code 12, low range, 30 samples | 1.0% | 0.47% | | | met, schematic, array extracted |
 | compliance: change from 0.3 to 1.0 V, code 31, high range | 2% | | 1.69% at 171.3 uA | | met, schematic, array extracted |
-| startup: last exit from ±1% after vdd passes 1.08 V on a 10 us ramp, slowest of four cases | 5 us | 2.41 | 1.12 | 2.99 | met, schematic, array extracted |
-| startup_fast_ramp (the project's own row): the same on a 1 us ramp | 5 us | 2.54 | 2.11 | 2.80 | met, schematic, array extracted |
+| startup: last exit from ±1% after vdd passes 1.08 V on a 10 us ramp, slowest of four cases | 5 us | 2.44 | 1.14 | 3.03 | met, schematic, array extracted |
+| startup_fast_ramp (the project's own row): the same on a 1 us ramp | 5 us | 2.43 | 2.63 | 2.77 | met, schematic, array extracted |
 | loop_pm: phase margin of the core loop, worst of trim codes 0, production and 15 | 55 deg | 86.0 | 84.2 | 85.5 | met, schematic, array extracted |
+| loop_pm_startup (the project's own row, design review E1): the same with the filter's bypass held closed and the OTA's start-up pair on | 55 deg | 61.1 | 60.0 | 61.5 | met, schematic, array extracted |
 | loop_polarity: the loop is negative | 1 | 1 | 1 | 1 | met, schematic, array extracted |
 | quiescent: supply current at code 31, high range | 90 uA | 59.56 | | | met, schematic, array extracted |
-| main_typical: worst error against (4 + code) x 1.25 uA x range | 5% | 3.08% | | | met, schematic, array extracted |
-| main_corners: worst error against the output's own code-12 current | 3% | 0.45% | 0.19% | 2.46% | met, schematic, array extracted |
-| array_dnl: DNL of the array alone, 20 mismatch samples (run A1) | 0.5 LSB | 0.166 | | | met, extracted |
-| model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs | 1% | 0.010 | 0.016 | 0.029 | met, model against schematic, array extracted |
+| main_typical: worst error against (4 + code) x 1.25 uA x range | 5% | 3.10% | | | met, schematic, array extracted |
+| main_corners: worst error against the output's own code-12 current | 3% | 0.46% | 0.16% | 2.48% | met, schematic, array extracted |
+| array_dnl: DNL of the array alone, 20 mismatch samples (run A2) | 0.5 LSB | 0.175 | | | met, extracted |
+| model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs | 1% | 0.047 | 0.060 | 0.039 | met, model against schematic, array extracted |
 | model_trim: the model's trim code against the sixteen-code sweep's | 1 code | 0 | 1 | 0 | met, model against schematic |
-| startup_fast_ramp at the crossing ss_hot_low (signoff/needlebias_ss_hot_low.toml, run H1, design review D9) | 5 us | | | 3.13 (ss_hot_low) | met, schematic, array extracted |
-| noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 7.72 | 7.85 | 6.87 | met, schematic, array extracted |
-| range_settle (stretch): settling after the range bit switches | 2 us | 1.15 | 1.13 | 1.13 | met, schematic, array extracted |
+| startup_fast_ramp at the crossing ss_hot_low (signoff/needlebias_ss_hot_low.toml, run H2, design review D9) | 5 us | | | 3.34 (ss_hot_low) | met, schematic, array extracted |
+| xtalk_peak (the project's own row, design review E7): largest deviation of out1 to out3 at code 12 while out0 steps from code 0 to 31 and back, both ranges | 10% | 6.79 | 5.62 | 7.55 | met, schematic, array extracted |
+| xtalk_settle (the project's own row, design review E7): time until out1 to out3 are back within 1% | 1 us | 0.121 | 0.125 | 0.083 | met, schematic, array extracted |
+| noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 6.18 | 6.21 | 5.74 | met, schematic, array extracted |
+| range_settle (stretch): settling after the range bit switches | 2 us | 1.03 | 0.98 | 1.67 | met, schematic, array extracted |
 
 At ss_cold the model picks code 12 where the sixteen-code sweep picks 13. The target, 103.27 uS, lies only 0.15 uS above the midpoint of the sweep's G at codes 12 and 13 (101.94 and 104.29 uS), so an error of 0.15% in the model's ratio R(8) / R(t) is enough to tip it. The row allows one code.
 
-Outside CI, the start-up on a 100 us ramp misses at ff_hot (7.18 us in the low range at code 0, run R3, doc/crossings.md): the output's current rises 1.74% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L2, schematic, bench/blocks/line_dc.sp), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every specification row, and the project's own 1 us ramp, holds at the six crossings of the specification's ranges (run X4, array extracted, doc/crossings.md). The 1 us ramp at ss_hot_low, which took 5.069 us before the OTA's start-up pair (run X3, design review case D9), takes 3.134 us. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T4, doc/trim_spread.md).
+Outside CI, the start-up on a 100 us ramp misses at ff_hot (6.59 us in the low range at code 0, run R4, doc/crossings.md): the output's current rises 1.74% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L4, bench/blocks/line_dc.sp with the extracted array), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every specification row, and every row of the project's own, holds at the six crossings of the specification's ranges (runs X5 and X5b, array extracted, doc/crossings.md); the thinnest are the start-up state's phase margin at ss_cold_bcs (56.5 degrees) and the crosstalk peak at ff_hot_wcs (8.7%). The 1 us ramp at ss_hot_low, which took 5.069 us before the OTA's start-up pair (run X3, design review case D9), takes 3.34 us. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T5, doc/trim_spread.md).
 
 The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference, startup and ref_filter blocks, simulated with them.
 
@@ -83,11 +88,11 @@ The specification's logic items (a self-checking bench around a logic model, a r
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/needlebias.toml | models | every row of signoff/needlebias.limits.toml (a locked copy) on the whole circuit, with the array extracted, and the project's own row startup_fast_ramp |
+| signoff/needlebias.toml | models | every row of signoff/needlebias.limits.toml (a locked copy) on the whole circuit, with the array extracted, and the project's own rows startup_fast_ramp, loop_pm_startup, xtalk_peak and xtalk_settle |
 | signoff/mirror_array.toml | analog | the drawn array alone: the kit's KLayout DRC, Magic extraction with netgen LVS, and array_dnl (signoff/mirror_array.limits.toml, locked) on the extracted netlist |
 | signoff/needlebias_ss_hot_low.toml | models | the project's own row startup_fast_ramp at the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs), where design review case D9 found the slowest 1 us ramp |
 
-All three end in SIGNOFF PASS (runs S8, A1 and H1). What is still open outside them stands in signoff/pending, which CI prints.
+All three end in SIGNOFF PASS (runs S9, A2 and H2). What is still open outside them stands in signoff/pending, which CI prints.
 
 The planted fault tests/faults/ota_inputs_swapped.patch swaps the OTA's inputs. The loop then latches, and the loop bench reads it as not negative (the return ratio at low frequency is below one), so the loop_polarity row fails. The planted fault tests/faults/group_short_of_units.patch gives the group of code bit 3 seven units in the layout script's table, so that it is drawn with six, and the model then misses the transistors by 14.6% (model_curve). The planted layout fault tests/faults/drain_on_next_track.patch puts the drain via of one unit of group d0_4 on the track of d0_5, and LVS reports the two groups' widths as wrong.
 
@@ -101,7 +106,7 @@ The main job, the whole circuit at tt in one transient (start-up, then codes 0, 
 make main
 ```
 
-The tests, as CI runs them (pytest of the measurements, the model, the gm/ID lookup and the trim solver, then the three sign-off configurations: signoff/needlebias.toml, signoff/mirror_array.toml, and signoff/needlebias_ss_hot_low.toml, which holds the 1 us ramp at the crossing ss_hot_low):
+The tests, as CI runs them (pytest of the measurements, the model, the gm/ID lookup and the trim solver, then the three sign-off configurations: signoff/needlebias.toml on every core, and beside it, on one core each, signoff/mirror_array.toml and signoff/needlebias_ss_hot_low.toml, which holds the 1 us ramp at the crossing ss_hot_low; their logs are printed after the first one's):
 
 ```
 make test
@@ -109,9 +114,9 @@ make test
 
 `make gds` draws the array (build/gds/mirror_array.gds, remade on every run and never committed) and prints its placement map and the centroid offset of every group, and `make layout-plot` draws doc/plots/mirror_array_layout.png from it. `make sizes` sweeps the kit's sg13_lv_nmos and sg13_lv_pmos into gm/ID tables (tools/gmid.py, written to build/gmid/) and prints every transistor's size with its criterion (tools/size.py). `make plots` reruns the benches behind the plots of doc/datasheet.md (model, noise, loop and startup at tt, and gm at tt, ss_cold and ff_hot).
 
-Three records run outside CI, each a configuration of its own: `make crossings` runs the whole-circuit benches at the crossings of the specification's ranges and `make ramps` the start-up on a 100 us supply ramp (both doc/crossings.md), and `make trim-spread` trims 30 mismatch samples at ss_cold and ff_hot (doc/trim_spread.md). The block benches under bench/blocks/ are plain ngspice decks, run from that folder (`ngspice -b ota_noise.sp`), or at another corner through `python3 bench/blocks/corner.py DECK --corner ff_hot`.
+Three records run outside CI, each a configuration of its own: `make crossings` runs the whole-circuit benches at the crossings of the specification's ranges and `make ramps` the start-up on a 100 us supply ramp (both doc/crossings.md), and `make trim-spread` trims 30 mismatch samples at ss_cold and ff_hot (doc/trim_spread.md). The block benches under bench/blocks/ are plain ngspice decks, run from that folder (`ngspice -b ota_noise.sp`), or at another corner through `python3 bench/blocks/corner.py DECK --corner ff_hot`. A deck that includes the array simulates the schematic one unless corner.py is given `--extracted`, which takes Magic's netlist from build/extracted/mirror_array.spice (made by `make gds` and `signoff extract signoff/mirror_array.toml mirror_array`).
 
-Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib, gdstk). ngspice, KLayout, Magic, netgen, the IHP SG13G2 PDK under $PDK_ROOT and `signoff` come with the machine image. .ci/run checks for them and fails if one is missing.
+Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib, gdstk). Every make target first makes the venv build/venv from it, once, and puts it first on PATH. The configurations start every bench with build/venv/bin/python, so `signoff sim` and `signoff run` typed by hand use the venv too, once a make target (`make venv` at least) has made it. It is made again only when requirements.txt changes. ngspice, KLayout, Magic, netgen, the IHP SG13G2 PDK under $PDK_ROOT, `signoff` and python3 with venv come with the machine image. .ci/run checks for them, fails if one is missing, and then calls `make test`.
 
 ## Where the design differs from the architecture
 
@@ -128,6 +133,9 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | vcas | a diode on a copy of the unit current | the same diode with an rppd in its source | spreads the unit VDS between the ranges (see above) |
 | range-step kick | none | a 0.18 us pulse into nmir on a rising hi | the two high-range slices alone took 1.8 to 2.0 us to settle nmir, against the 2 us stretch row |
 | OTA start-up pair | none | a second pair with its own tail and load, on while the bypass gate is high | one pair slewed pg with the filter's 10 pF on it for 3.5 us at ss_hot_low, and a 1 us ramp took 5.07 us there (design review D9) |
+| switched groups' cascode bias | vcas | vcas through 100 kOhm onto 1 pF, one node for each output | a 0 to 31 step drew its cascode gates' charge from the shared vcas, which dipped 140 mV and took the other outputs down by 79% (design review E7) |
+| code switching | minimum switches straight onto the cascode gates | 50 kOhm between the switches and the gates | the array's drain tracks couple up to 15 fF between outputs (design review E7) |
+| charge balance on nmir | none | NMOS capacitors on nmir, switched opposite to each group | an off group's units take channel charge from nmir, which moved the other outputs by 13% for up to 1 us (design review E7) |
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow with cold, low supply and weak passives, and fast with hot, high supply and strong passives. The specification also asks that each block's shortest bench runs once at the crossings its ranges allow, outside CI. We run the whole-circuit benches startup, startup_fast, loop, main, comply and gm of signoff/needlebias.toml at six crossings, with the limits of the specification. The configuration is crossings/needlebias_crossings.toml. It is kept out of signoff/ because CI runs every configuration there.
+The sign-off corners pair slow with cold, low supply and weak passives, and fast with hot, high supply and strong passives. The specification also asks that each block's shortest bench runs once at the crossings its ranges allow, outside CI. We run the whole-circuit benches startup, startup_fast, loop, main, comply, gm and xtalk of signoff/needlebias.toml at six crossings, with the limits of the specification. The configuration is crossings/needlebias_crossings.toml. It is kept out of signoff/ because CI runs every configuration there.
 
 ## Running
 
@@ -31,6 +31,7 @@ Every bench except comply first runs the production trim search at 27 C with the
 
 | Run | Command | Circuits |
 |---|---|---|
+| X5 | `signoff run crossings/needlebias_crossings.toml --out build/runs/X5 -j 4`, 25 minutes on four cores, and X5b, `signoff sim crossings/needlebias_crossings.toml xtalk --corner ss_cold_high` with the xtalk bench mended | the circuits of run S9 (each sink's own cascode bias and the charge balance on nmir), array extracted |
 | X4 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x4 -j 5`, 10 minutes on five cores | the circuits of run S8 (the OTA's start-up pair), array extracted |
 | X3 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x3 -j 5`, 9 minutes on five cores | the circuits of run S6 (range-step kick, trim target G/gm 1.0327), array extracted |
 | X2 | `signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/x2 -j 8`, 6.5 minutes on eight cores | commit 2b9f6ca, array extracted, CML loads, production trim |
@@ -39,7 +40,22 @@ Every bench except comply first runs the production trim search at 27 C with the
 
 ## Results
 
-Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, loop_polarity 1, main_corners at most 3%, compliance at most 2% at 175 uA, gm_trimmed 90 to 110 uS, and the project's own startup_fast_ramp (1 us ramp) at most 5 us. Run X4 meets every row. Its verdict reads SIGNOFF FAIL only because signoff/pending still listed the 1 us ramp at ss_hot_low, which nothing failed any more, and the row has been taken out of the list since:
+Limits are the specification's: startup at most 5 us, loop_pm at least 55 deg, loop_polarity 1, main_corners at most 3%, compliance at most 2% at 175 uA, gm_trimmed 90 to 110 uS, and the project's own rows startup_fast_ramp (1 us ramp) at most 5 us, loop_pm_startup at least 55 deg, xtalk_peak at most 10% and xtalk_settle at most 1 us.
+
+Run X5 met every row that it measured, but its verdict is SIGNOFF FAIL: the xtalk bench gave no value at ss_cold_high, where the filter's bypass opened 33.3 us into the run, 0.3 us after the bench's latest time for it, and the bench failed as it must. The bench now runs such a range again with its whole timeline 30 us later (then 90 us), as the startup bench does, and run X5b gives that crossing's figures:
+
+| Crossing | Trim code | startup (us) | startup, 1 us ramp (us) | loop_pm (deg) | loop_pm_startup (deg) | polarity | main_corners (%) | compliance (%) | gm (uS) | xtalk_peak (%) | xtalk_settle (us) | data crosstalk (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 13 | 1.169 | 3.340 | 82.75 | 60.43 | 1 | 0.345 | 1.859 | 98.10 | 6.40 | 0.063 | 0.0030 |
+| ff_hot_low | 3 | 1.030 | 2.940 | 81.59 | 58.97 | 1 | 2.198 | 1.926 | 96.64 | 6.64 | 0.067 | 0.0034 |
+| ss_cold_high | 12 | 3.160 | 2.504 | 95.50 | 69.11 | 1 | 0.307 | 1.727 | 100.53 | 6.95 | 0.140 | 0.0021 |
+| ff_cold_high | 3 | 3.300 | 2.282 | 89.66 | 62.43 | 1 | 0.504 | 1.816 | 100.84 | 6.79 | 0.144 | 0.0024 |
+| ss_cold_bcs | 4 | 0.906 | 2.419 | 79.98 | 56.49 | 1 | 0.216 | 1.680 (binding) | 102.02 | 5.50 | 0.124 | 0.0025 |
+| ff_hot_wcs | 12 | 3.688 | 2.715 | 91.94 | 66.40 | 1 | 2.481 | 1.969 | 96.77 | 8.70 | 0.083 | 0.0018 |
+
+The thinnest margins are the start-up state's phase margin at ss_cold_bcs (56.49 degrees, against 55), the crosstalk peak at ff_hot_wcs (8.70%, against 10), and, as before, main_corners and compliance at ff_hot_wcs. Against X4 the 1 us ramp takes 0.21 to 0.37 us longer at the three ss crossings and 0.06 to 0.38 us less at the three ff ones; no run has separated the causes.
+
+Run X4, on the circuits of run S8, met every row. Its verdict read SIGNOFF FAIL only because signoff/pending still listed the 1 us ramp at ss_hot_low, which nothing failed any more, and the row was taken out of the list after it:
 
 | Crossing | Trim code | startup (us) | startup, 1 us ramp (us) | loop_pm (deg) | polarity | main_corners (%) | compliance (%) | gm (uS) |
 |---|---|---|---|---|---|---|---|---|
@@ -84,8 +100,9 @@ The startup row holds a 10 us supply ramp, and the project's own row startup_fas
 | R1 | the circuits of commit 99db4ee, array extracted | 1.118 | 0.000 | 7.135 (low range, code 0) |
 | R2 | `signoff run crossings/needlebias_ramps.toml --out build/runs/ramps/r2 -j 3`, the circuits of run S6 with the range-step kick and the corrected trim target, array extracted | 1.118 | 0.000 | 7.134 (low range, code 0) |
 | R3 | `signoff run crossings/needlebias_ramps.toml --out build/runs/ramps/r3 -j 3`, 12 minutes on three cores, the circuits of run S8 with the OTA's start-up pair, array extracted | 1.124 | 0.000 | 7.184 (low range, code 0) |
+| R4 | `signoff run crossings/needlebias_ramps.toml --out build/runs/R4 -j 3`, 16 minutes on three cores, the circuits of run S9 (each sink's own cascode bias and the charge balance on nmir), array extracted, and the exact period mean | 1.039 | 0.000 | 6.589 (low range, code 0) |
 
-At ss_cold the supply ends its ramp at 1.08 V, so every output has settled by the time it passes 1.08 V. At ff_hot the supply rises for another 18 us, and the low range at code 0 moves 1.7% with it, so it enters its band only at about 1.15 V. The other three cases there take 4.53 to 4.80 us in run R3 (4.47 to 4.73 us in R2). doc/failures.md has the cause, and the row stays in signoff/pending.
+At ss_cold the supply ends its ramp at 1.08 V, so every output has settled by the time it passes 1.08 V. At ff_hot the supply rises for another 18 us, and the low range at code 0 moves 1.7% with it, so it enters its band only at about 1.15 V. The other three cases there take 4.50 to 4.67 us in run R4 (4.53 to 4.80 us in R3). Most of the drop from R3 to R4 is the period mean: the old one resampled the record on a grid of a hundredth of a period, which aliased the loads' 1 ns edges, and the review that found it read 6.73 us instead of 7.18 us on R3's circuits with an exact mean (design review case E2). doc/failures.md has the cause, and the row stays in signoff/pending.
 
 ## Not run here
 

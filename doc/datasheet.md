@@ -2,7 +2,7 @@
 
 needlebias holds a replica NMOS at gm = 100 uS over process, supply and temperature after one trim at 27 C, and sinks four programmable currents of (4 + code) x 1.25 uA (low range) or four times that (high range). The block diagram, ports and operation are in the README. This sheet gives the measured figures, the trim procedure and the main curves.
 
-Every figure here is from simulation in ngspice on the IHP SG13G2 models. The whole circuit is schematic with junction areas and estimated wire loads, except the unit array (mirror_array), which is drawn and simulated as extracted by Magic, with its wiring capacitance. We mark such figures "schematic, array extracted". Figures from the model are marked "model". Unless a row says otherwise the figures come from run S8, `signoff run signoff/needlebias.toml -j 6` on the commit that added the OTA's start-up pair, and the array's own figures from run A1, `signoff run signoff/mirror_array.toml` on commit 99db4ee, whose array is unchanged since. Corners: tt (tt, 1.2 V, 27 C, typical rppd and MIM), ss_cold (ss, 1.08 V, 0 C, wcs), ff_hot (ff, 1.32 V, 85 C, bcs).
+Every figure here is from simulation in ngspice on the IHP SG13G2 models. The whole circuit is schematic with junction areas and estimated wire loads, except the unit array (mirror_array), which is drawn and simulated as extracted by Magic, with its wiring capacitance. We mark such figures "schematic, array extracted". Figures from the model are marked "model". Unless a row says otherwise the figures come from run S9, `signoff run signoff/needlebias.toml -j 6` on the commit that gave each sink its own cascode bias and the charge balance on nmir, and the array's own figures from run A2, `signoff run signoff/mirror_array.toml` on the same commit. Corners: tt (tt, 1.2 V, 27 C, typical rppd and MIM), ss_cold (ss, 1.08 V, 0 C, wcs), ff_hot (ff, 1.32 V, 85 C, bcs).
 
 Every bench trims the part first, with the production procedure below at the corner's process and passives and at 27 C, and then works at that code: 8 at tt, 13 at ss_cold and 3 at ff_hot. A mismatch sample is trimmed on its own. The main, startup and rangesw benches load each output with a CML pair of sg13_lv_nmos (16 / 0.5 um) with about 1 kOhm rppd loads to vdd, whose inputs sit 0.225 V under vdd behind 1 kOhm, one of them switching by ±75 mV at 4 MHz with 1 ns edges. Their figures average over whole data periods.
 
@@ -25,7 +25,7 @@ The trim code is chosen at 27 C by the production procedure, then held. Schemati
 | ss_cold process, rppd wcs | 13 | 102.23 | 101.00 | 98.10 |
 | ff_hot process, rppd bcs | 3 | 100.84 | 99.64 | 96.84 |
 
-Limit 90 to 110 uS. The sixteen codes span 37% of gm in steps of 1.8 to 2.5%, so the residual at 27 C is under 1.25%. Mismatch moves the conductance before trim with a sigma of 1.61 to 1.74% within a corner (run T4; the model's core copies give 1.51 to 1.55%). In 30 fixed-seed samples at ss_cold and ff_hot every die finds its code inside the range, and every trimmed die holds 95.96 to 102.62 uS at 0 and 85 C (run T4, doc/trim_spread.md).
+Limit 90 to 110 uS. The sixteen codes span 37% of gm in steps of 1.8 to 2.5%, so the residual at 27 C is under 1.25%. Mismatch moves the conductance before trim with a sigma of 1.61 to 1.74% within a corner (run T5; the model's core copies give 1.51 to 1.55%). In 30 fixed-seed samples at ss_cold and ff_hot every die finds its code inside the range, and every trimmed die holds 95.96 to 102.62 uS at 0 and 85 C (run T5, doc/trim_spread.md).
 
 ## Production trim
 
@@ -38,7 +38,7 @@ A tester sees only pins, and the output current depends on both R and the NMOS c
 
 bench/trim.py is this procedure, and every bench uses it.
 
-The model gives the same code from one measurement instead of sixteen. Read G at code 8 as in steps 1 to 3, scale it to every code by the trim network's resistances at the corner, G(t) = G(8) x R(8) / R(t), and keep the code nearest 103.27 uS. At tt, ss_cold and ff_hot this gives 8, 12 and 3, against 8, 13 and 3 from the sixteen-code sweep (model_trim, model against schematic, run S8). At ss_cold the target lies only 0.15% above the midpoint of the sweep's G at codes 12 and 13, so the model's small error in R(8) / R(t) tips it to the lower code. doc/model.md has the equations.
+The model gives the same code from one measurement instead of sixteen. Read G at code 8 as in steps 1 to 3, scale it to every code by the trim network's resistances at the corner, G(t) = G(8) x R(8) / R(t), and keep the code nearest 103.27 uS. At tt, ss_cold and ff_hot this gives 8, 12 and 3, against 8, 13 and 3 from the sixteen-code sweep (model_trim, model against schematic, run S9). At ss_cold the target lies only 0.15% above the midpoint of the sweep's G at codes 12 and 13, so the model's small error in R(8) / R(t) tips it to the lower code. doc/model.md has the equations.
 
 ## Output currents
 
@@ -46,27 +46,27 @@ Output currents of out0 in the main bench's transient (means of the last microse
 
 | Code, range | Nominal (uA) | tt (uA) | ss_cold (uA) | ff_hot (uA) |
 |---|---|---|---|---|
-| 0, low | 5.00 | 4.877 | 4.478 | 6.437 |
-| 12, low | 20.00 | 19.471 | 17.883 | 25.131 |
-| 31, low | 43.75 | 42.542 | 39.046 | 54.710 |
-| 0, high | 20.00 | 19.442 | 17.914 | 24.820 |
-| 12, high | 80.00 | 77.637 | 71.533 | 98.603 |
-| 31, high | 175.00 | 169.608 | 156.254 | 215.321 |
+| 0, low | 5.00 | 4.876 | 4.477 | 6.438 |
+| 12, low | 20.00 | 19.470 | 17.886 | 25.126 |
+| 31, low | 43.75 | 42.540 | 39.065 | 54.688 |
+| 0, high | 20.00 | 19.442 | 17.914 | 24.821 |
+| 12, high | 80.00 | 77.632 | 71.532 | 98.577 |
+| 31, high | 175.00 | 169.584 | 156.247 | 215.191 |
 
-The core holds gm, not current, so the current follows mobility over the corners. Only the typical corner is held to the nominal current (main_typical). Every corner is held to its own code-12 low-range current, scaled by code and range (main_corners). Averaged over each data period after 12 us, the CML loads hold the outputs between 0.56 and 0.74 V at tt, 0.40 and 0.57 V at ss_cold, and 0.71 and 0.92 V at ff_hot.
+The core holds gm, not current, so the current follows mobility over the corners. Only the typical corner is held to the nominal current (main_typical). Every corner is held to its own code-12 low-range current, scaled by code and range (main_corners). In the bench's measuring windows the outputs, data edges included, stay between 0.54 and 0.77 V at tt, 0.38 and 0.60 V at ss_cold, and 0.69 and 0.96 V at ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
-| Worst error against nominal (%) | 5 (tt only) | 3.08 | | | schematic, array extracted |
-| Worst ratio error (%) | 3 | 0.45 | 0.19 | 2.46 | schematic, array extracted |
-| Worst DNL with mismatch, 20 samples a corner (LSB) | 0.5 | 0.221 | 0.247 | 0.174 | schematic, array extracted |
-| Output-to-output sigma at code 12, low range, 30 samples (%) | 1.0 | 0.44 | | | schematic, array extracted |
+| Worst error against nominal (%) | 5 (tt only) | 3.10 | | | schematic, array extracted |
+| Worst ratio error (%) | 3 | 0.46 | 0.16 | 2.48 | schematic, array extracted |
+| Worst DNL with mismatch, 20 samples a corner (LSB) | 0.5 | 0.212 | 0.236 | 0.166 | schematic, array extracted |
+| Output-to-output sigma at code 12, low range, 30 samples (%) | 1.0 | 0.47 | | | schematic, array extracted |
 | Compliance, code 31 high range, 0.3 to 1.0 V (%) | 2 (ss_cold) | | 1.69 at 171.3 uA | | schematic, array extracted |
-| DNL of the array alone, 20 samples (LSB), run A1 | 0.5 | 0.166 | | | extracted |
+| DNL of the array alone, 20 samples (LSB), runs A2 and A3 | 0.5 | 0.175 | 0.189 | 0.150 | extracted |
 
 Each output-match sample is one die, trimmed at 27 C by the production procedure, and gives one figure: the difference between two of its outputs at code 12 in the low range, divided by their mean, in percent. Sample n takes the pair (n - 1) mod 6 of out0 and out1, out0 and out2, out0 and out3, out1 and out2, out1 and out3, out2 and out3, so 30 samples judge every pair five times. The sigma is the standard deviation (n - 1) of these 30 differences about their mean.
 
-At ss_cold the highest trim code (15) gives 171.3 uA at code 31 in the high range, the nearest the trim can come to 175 uA, so the compliance figure is taken there. The array's own DNL drives the extracted array through the schematic reference slices and cascodes, with each group's drain held where its cascode puts it, and builds every code from the group currents. Only tt is sampled in run A1. `signoff sim signoff/mirror_array.toml array --corner ss_cold` (and ff_hot) on the same circuits, with 20 samples each, gave 0.179 LSB at ss_cold and 0.140 LSB at ff_hot.
+At ss_cold the highest trim code (15) gives 171.3 uA at code 31 in the high range, the nearest the trim can come to 175 uA, so the compliance figure is taken there. The array's own DNL drives the extracted array through the schematic reference slices and cascodes, with each group's drain held where its cascode puts it, and builds every code from the group currents. The array's configuration samples only tt (run A2). Run A3, `signoff sim signoff/mirror_array.toml array --corner ss_cold,ff_hot --samples 20` on the same circuits, gives 0.189 LSB at ss_cold and 0.150 LSB at ff_hot.
 
 ## Model
 
@@ -74,14 +74,14 @@ The model (doc/model.md) builds each output's current as (4 + code) units plus t
 
 | Figure | Limit | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|---|
-| Worst error against the transistors, every code of both ranges and all four outputs (%) | 1 | 0.010 | 0.016 | 0.029 | model against schematic, array extracted |
+| Worst error against the transistors, every code of both ranges and all four outputs (%) | 1 | 0.047 | 0.060 | 0.039 | model against schematic, array extracted |
 | Trim code against the sixteen-code sweep (codes) | 1 | 0 | 1 | 0 | model against schematic |
 | Output-to-output sigma at code 12, low range (%) | | 0.45 | 0.49 | 0.35 | model |
 | Sigma of G before trim (%) | | 1.53 | 1.51 | 1.55 | model |
 | Dies at an end of the trim range (%) | | 0.00 | 0.04 | 0.01 | model |
-| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | | 6.90 | 6.91 | 6.36 | model |
+| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | | 6.17 | 6.17 | 5.68 | model |
 
-The model's noise is 7 to 12% under the transistors' in the low range (7.72, 7.85 and 6.87 pA/rtHz) and within 3% in the high range.
+The model's noise is within 1% of the transistors' in the low range (6.18, 6.21 and 5.74 pA/rtHz) and within 3% in the high range.
 
 ## Start-up, loop and supply current
 
@@ -89,16 +89,18 @@ Start-up is the last exit of every output current from its ±1% band, counted fr
 
 | Ramp, case | tt (us) | ss_cold (us) | ff_hot (us) |
 |---|---|---|---|
-| 10 us, hi 0, code 0 | 2.22 | 0.96 | 2.79 |
-| 10 us, hi 0, code 31 | 2.10 | 0.87 | 2.72 |
-| 10 us, hi 1, code 0 | 2.41 | 1.12 | 2.99 |
-| 10 us, hi 1, code 31 | 2.28 | 1.02 | 2.90 |
-| 1 us, slowest case | 2.54 | 2.11 | 2.80 |
-| 100 us, slowest case (run R3) | 1.12 | 0 | 7.18 (missed) |
+| 10 us, hi 0, code 0 | 2.18 | 0.95 | 2.77 |
+| 10 us, hi 0, code 31 | 2.19 | 0.96 | 2.80 |
+| 10 us, hi 1, code 0 | 2.42 | 1.13 | 3.00 |
+| 10 us, hi 1, code 31 | 2.44 | 1.14 | 3.03 |
+| 1 us, slowest case | 2.43 | 2.63 | 2.77 |
+| 100 us, slowest case (run R4) | 1.04 | 0 | 6.59 (missed) |
 
-At the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs) the slowest 1 us ramp takes 3.134 us (run H1, `signoff run signoff/needlebias_ss_hot_low.toml`, and run X4 at all six crossings, doc/crossings.md); before the start-up pair it took 5.069 us there (run X3).
+At the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs) the slowest 1 us ramp takes 3.34 us (run H2, `signoff run signoff/needlebias_ss_hot_low.toml`, and run X5 at all six crossings, doc/crossings.md); before the start-up pair it took 5.069 us there (run X3).
 
-On the 100 us ramp the supply goes on rising for 18 us after it passes 1.08 V at ff_hot, and the low range at code 0 moves with it, because the CML tail rides the supply. That case stays open in signoff/pending (doc/failures.md). Supply sensitivity, DC, with the CML load riding the supply, from 1.08 to 1.32 V at the production trim code (run L1, schematic; bench/blocks/line_dc.sp): 1.73% at ff_hot in the low range at code 0 (1.74% in run L2 on the circuits of run S8), 1.41 to 1.47% in the other three cases there, 1.72% at tt and 2.17% at ss_cold at code 0 in the low range. At ss_cold the ramp ends at 1.08 V, after every output has settled.
+Each case reads its final current only once the filter's bypass has opened. At ss_cold it opens 19 to 22 us after the ramp ends, so the bench ran every case there again to 40 us past the ramp; at tt and ff_hot 20 us was enough (run S9).
+
+On the 100 us ramp the supply goes on rising for 18 us after it passes 1.08 V at ff_hot, and the low range at code 0 moves with it, because the CML tail rides the supply. That case stays open in signoff/pending (doc/failures.md). Supply sensitivity, DC, with the CML load riding the supply, from 1.08 to 1.32 V at the production trim code (bench/blocks/line_dc.sp): 1.74% at ff_hot in the low range at code 0, 1.41 to 1.47% in the other three cases there (both ranges, codes 0 and 31), 1.72% at tt and 2.26% at ss_cold at code 0 in the low range (run L4, on the circuits of run S9 with the extracted array; the schematic array gives the same 1.7354% at ff_hot, since the extraction adds only capacitance). At ss_cold the ramp ends at 1.08 V, after every output has settled.
 
 The loop is measured with a Tian probe between the OTA's output and pg, at the corner's production code and at trim codes 0 and 15. Limit 55 degrees. The pole and zero are a two-pole, one-zero fit below ten times the crossover, a guide only. Since the ramp-balance network they are a close pair near 0.3 MHz.
 
@@ -109,22 +111,37 @@ The loop is measured with a Tian probe between the OTA's output and pg, at the c
 | Unity-gain frequency (MHz) | 0.73 | 0.54 | 0.86 |
 | Phase margin at the production code (deg) | 90.2 | 90.8 | 87.0 |
 | Phase margin, worst of codes 0, production and 15 (deg) | 86.0 | 84.2 | 85.5 |
+| Start-up state (bypass held closed, start-up pair on), phase margin at the production code (deg) | 65.4 | 67.3 | 63.0 |
+| Start-up state, worst of codes 0, production and 15 (deg), limit 55 | 61.1 | 60.0 | 61.5 |
 
 Supply current at tt, code 31, high range, outputs excluded: 59.56 uA (limit 90 uA). The OTA's start-up pair draws nothing once the bypass has opened.
+
+## Crosstalk between outputs
+
+out1 to out3 hold code 12, each driving its CML pair, while out0 steps from code 0 to 31 and, 4 us later, back to 0, in each range at the corner's production trim code (bench/xtalk.py; rows xtalk_peak and xtalk_settle, the project's own). The peak is the largest deviation of any of out1 to out3 from its own mean over the microsecond before the step, and the settling time is its last exit from ±1% of that mean. Then out0's pair switches at 100 MHz with 0.5 ns edges for 1 us, and the data crosstalk is the shift of the other outputs' means over whole periods against the 0.3 us before. Schematic, array extracted.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Peak, low range, step up / step down (%) | 10 | 3.70 / 4.99 | 3.33 / 5.00 | 4.82 / 4.41 |
+| Peak, high range, step up / step down (%) | 10 | 6.79 / 5.18 | 5.27 / 5.62 | 7.55 / 4.65 |
+| Settling to 1%, worst of both ranges and both steps (us) | 1 | 0.121 | 0.125 | 0.083 |
+| Data crosstalk, out0 switching at 100 MHz, worse range (%) | | 0.0019 | 0.0020 | 0.0019 |
+
+The slowest settling is always the step down in the low range (0.083 to 0.125 us); the other three cases are back within 1% after 8 to 64 ns. Before each sink had its own cascode bias and the balance on nmir, the step up took the other outputs down by 79% and kept them outside 1% for up to 1.04 us at tt (run XT0, doc/failures.md).
 
 ## Stretch figures
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | 10 | 7.72 (code 29, 40.02 uA) | 7.85 (code 31, 39.23 uA) | 6.87 (code 22, 40.37 uA) |
-| Output noise at 1 MHz near 40 uA, high range (pA/rtHz) | 10 | 4.04 (code 4, 38.78 uA) | 4.30 (code 5, 40.37 uA) | 4.02 (code 3, 43.02 uA) |
-| Range-switch settling to 1%, worst of up and down (us) | 2 | 1.15 | 1.13 | 1.13 |
+| Output noise at 1 MHz near 40 uA, low range (pA/rtHz) | 10 | 6.18 (code 29, 40.01 uA) | 6.21 (code 31, 39.21 uA) | 5.74 (code 22, 40.36 uA) |
+| Output noise at 1 MHz near 40 uA, high range (pA/rtHz) | 10 | 3.80 (code 4, 38.77 uA) | 3.98 (code 5, 40.36 uA) | 3.84 (code 3, 43.01 uA) |
+| Range-switch settling to 1%, worst of up and down (us) | 2 | 1.03 | 0.98 | 1.67 |
 
-Noise is from .noise on the schematic with the array extracted, with the bench's own resistors noiseless, at the code whose current on the trimmed part lies nearest 40 uA. After a step to the high range, the range-step kick brings most of the charge that nmir needs, so the outputs start within -6 to +9% of their final current and the rest settles with the gate line's time constant of about 0.45 us. Without the kick the step took 1.78 to 2.04 us (run S5).
+Noise is from .noise on the schematic with the array extracted, with the bench's own resistors noiseless, at the code whose current on the trimmed part lies nearest 40 uA. After a step to the high range, the range-step kick brings most of the charge that nmir needs, and the rest settles with the gate line's time constant of about 0.45 us. Without the kick the step took 1.78 to 2.04 us (run S5). The charge-balance capacitors on nmir, added against crosstalk, take more charge on the step than the kick was sized for: at ff_hot the outputs are still about 26% low 0.2 us after it and settle in 1.67 us (1.13 us in run S8), while tt and ss_cold take 0.50 us up and about 1 us down. A wider kick overshot at tt and ss_cold (doc/failures.md).
 
 ## The drawn array
 
-mirror_array holds the eight reference slices and the 4 x 35 output units, all 8 / 5 um sg13_lv_nmos in one orientation, on a 10 x 15 grid of 6.5 x 10.4 um with a ring of dummies. It is 112.7 x 125.6 um (14,155 um2). Units are placed in point-symmetric pairs, so every group of two or more units, and the set of reference slices, has its centroid on the array's centre, and the four single units sit nearest the centre. Run A1 finds no DRC error in the kit's KLayout decks and an LVS match, and array_dnl is met. The extraction puts about 0.99 pF on nmir, 0.77 pF of it to the substrate and 0.22 pF to the drain nets.
+mirror_array holds the eight reference slices and the 4 x 35 output units, all 8 / 5 um sg13_lv_nmos in one orientation, on a 10 x 15 grid of 6.5 x 10.4 um with a ring of dummies. It is 112.7 x 125.6 um (14,155 um2). Units are placed in point-symmetric pairs, so every group of two or more units, and the set of reference slices, has its centroid on the array's centre, and the four single units sit nearest the centre. Run A2 finds no DRC error in the kit's KLayout decks and an LVS match, and array_dnl is met. The extraction puts about 0.99 pF on nmir, 0.77 pF of it to the substrate and 0.22 pF to the drain nets.
 
 ![mirror_array layout](plots/mirror_array_layout.png)
 
@@ -150,4 +167,4 @@ Start-up at tt in the four cases, averaged over the loads' data period, from `si
 
 ![Start-up](plots/startup_tt.png)
 
-The plots are made by `make plots` (tools/plots.py) on the commit that added the OTA's start-up pair, and the layout picture by `make layout-plot`.
+The plots are made by `make plots` (tools/plots.py) on the commit that gave each sink its own cascode bias and the charge balance on nmir, and the layout picture by `make layout-plot`.

@@ -163,3 +163,36 @@ The start-up pair has no inverter: its switch is an NMOS on the bypass gate, off
 ## A block deck with the top's old port lists
 
 Run S7 failed the model bench at every corner with "Too few parameters": bench/fit_model.py wrote its reference block's instance lines by hand, and still gave the OTA and the filter the port lists they had before the bypass gate became a port. Fixed first by hand; the reference block and the 30 core copies now take those lines from circuit/needlebias.spice itself (`top_instances`, with vss and hi renamed to ground, and each copy's own loop nets), so they follow the top as its ports change. The decks they write are the same as before, line for line, and the model bench's figures at tt equal run S8's.
+
+## Outputs disturbing each other
+
+With out1 to out3 at code 12 and every output driving its CML pair, a step of out0 from code 0 to 31 took out1 down by 79% for 1 to 2 ns at tt (76% in the high range), and kept it outside 1% for 0.52 us (1.04 us in the high range); the step back gave +13 to +17% (run XT0, the xtalk bench at tt on commit 7a70ec8). Two causes added up. The newly switched cascode gates drew their charge from the shared vcas, which has only its wire load and the cascode gates on it, and it dipped by 140 mV. And the units of a group that turns on leave VDS = 0 for saturation, where a weak-inversion unit holds about half the channel charge. That charge went onto nmir, which rose by 6 mV (+13% on every other output) and relaxed with the gate line's time constant of 0.2 to 0.4 us. The step back does the opposite.
+
+Fix, in the sink: the switched groups take their cascode bias from a node of the output's own (vcas through about 100 kOhm, with 1 pF to vss), and the always-on base group stays on the shared vcas. An rppd of about 50 kOhm into each group's cascode gates makes its unit drains move in 5 to 10 ns rather than 1 ns. NMOS capacitors on nmir, one 6.4 / 5 um for every two units of a group, have their channel on while the group is on and off while it is off, so they give back the charge that the units take and follow the units over range and corner. The worst deviation is now 5.6 to 7.5% and the outputs are back within 1% after 0.08 to 0.13 us at the three corners (run S9). The forms that failed, each the xtalk bench's deck on a copy of the cells, at tt and in the low range unless said (runs XT1 to XT9):
+
+1. A 2 pF cap_cmim on the shared vcas: 41.9% (XT1). A decoupling capacitor alone would take tens of pF, and the nmir part stays.
+2. The reference slices' cascodes on a filtered bias of their own: 81.0%, 0.51 us, no better (XT2). The slices were not the path.
+3. A filtered cascode bias for each output and for the slices (100 kOhm, 2 pF): 23.3% and 0.49 us, 25.1% and 1.07 us in the high range (XT3). The vcas dip was gone, and what was left was nmir's kick from the units' channel charge. Steering out0's off groups into vdd through a second cascode each, so that no unit ever leaves saturation, brought that to 7.5% and 9 ns (XT4). That confirmed the cause, but a steered sink draws its full-scale current at every code, up to 0.6 mA for four outputs at code 0 in the high range, so it was not taken.
+4. Balance capacitors whose source and drain swing from vss to vdd with the code inverter: their overlap charge put nmir 4 mV the other way, with a 31% spike on the step down (XT5).
+5. The swing reduced to the base drain d0, with the cascode gates switched in 1 ns: 12.3% in the low range and 18.2% in the high range, from the out0 drain tracks that run beside out1's in the array (up to 15 fF to a 70 fF track) as they moved by 0.1 V in 2 ns (XT6).
+6. The gates slowed to 25 ns but the capacitors still switched at once, so they took their charge 20 to 40 ns before the units gave theirs: 9.9% (XT7). Switching the capacitors' pull-down from the slowed gate instead made them late, and the outputs took 0.58 us (XT7).
+7. One wide capacitor per group, 3.2 um of width for each unit: under-balanced, 0.30 us and 0.53 us in the high range (XT8). The capacitor's VT follows its width, so the capacitors are now 6.4 um wide, near the unit's 8 um.
+8. The final form with a 0.5 / 1 um pull-down: 5.5% and 0.12 us at all three corners, but at ff_hot its leakage ran from d0 through the base cascode into the output and added 17 nA at code 0 (0.27%, run L3 on a copy of the sink). The switches are now of minimum length, whose threshold is the highest in this kit, with 15 kOhm of rppd in the pull-down for the timing, and they add under 1 nA (XT9).
+
+Two checks on the way showed that each part is needed. Without the slowed cascode gates (with 2 pF and 8 um capacitors) the outputs moved by 17.7% in the low range and 22.1% in the high range, and with the slowed gates on the shared vcas instead of each output's own bias by 68% (XT9).
+
+### What the charge balance costs the range step
+
+The balance capacitors are more gate on nmir, and the range-step kick was sized before them. At ff_hot the step to the high range now settles in 1.67 us against 1.13 us in run S8 (stretch row range_settle, 2 us), with the outputs still 26% low 0.2 us after the step; at tt and ss_cold it takes 0.50 us, the step down 0.98 to 1.12 us (run S9). The same cells without the balance capacitors give 1.07 us at ff_hot (run K2). A kick PMOS 1.2 um wide instead of 1 um brought ff_hot to 1.33 us but overshot tt and ss_cold by 5%, which then took 1.39 us (run K1), so the kick stays at 1 um and the row is met with 0.33 us to spare. The same capacitors filter the reference's noise on nmir: the output noise at 1 MHz near 40 uA at tt is 6.18 pA/rtHz, 7.29 without them (run K2) and 7.72 in run S8.
+
+## Record times that did not rise
+
+One run of the xtalk deck at ff_hot failed its average with "time must rise": wrdata writes six digits, so two points 10 ps apart at 42.1855 us came out equal. Every transient bench now sets `numdgt=12` before it writes its record.
+
+## A sign-off run outside the venv
+
+The first try of run S9 was started by hand, without a make target, and its benches took the python3 of the shell, which has NumPy but not SciPy: the model bench failed at every corner with "No module named 'scipy'", so model_curve and model_trim gave no value and the run ended in SIGNOFF FAIL. Every configuration now starts its benches with build/venv/bin/python, which a missing venv fails at once, and S9 was run again.
+
+## The crosstalk bench at a slow, cold crossing
+
+In run X5 the xtalk bench gave no value at ss_cold_high (ss, 1.32 V, 0 C, wcs): the filter's bypass opened 33.3 us into the run, and the bench, whose first step is at 34 us, asks for it a microsecond before. It failed, as a bench must when its record cannot show a settled part. A range whose bypass is still closed then now runs again with its steps, data and end 30 us later, then 90 us later, and the bench fails only after that (tests/test_xtalk.py). Run X5b gives that crossing's figures.

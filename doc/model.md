@@ -46,32 +46,32 @@ model_trim compares this code with the sixteen-code sweep of the same die.
 
 ## Against the transistors
 
-Run S8 (`signoff run signoff/needlebias.toml -j 6` on the commit that added the OTA's start-up pair) gives, at tt, ss_cold and ff_hot:
+Run S9 (`signoff run signoff/needlebias.toml -j 6` on the commit that gave each sink its own cascode bias and the charge balance on nmir) gives, at tt, ss_cold and ff_hot:
 
 | Figure | tt | ss_cold | ff_hot | Kind |
 |---|---|---|---|---|
-| model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs (%), limit 1 | 0.010 | 0.016 | 0.029 | model against schematic, array extracted |
+| model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs (%), limit 1 | 0.047 | 0.060 | 0.039 | model against schematic, array extracted |
 | model_trim: model's code against the sweep's, limit 1 | 0 (8 and 8) | 1 (12 and 13) | 0 (3 and 3) | model against schematic |
-| Reference current (uA) | 9.731 | 9.038 | 12.231 | model |
-| Range ratio | 3.996 | 4.001 | 3.952 | model |
-| Leakage of the off cascodes at code 0, low range (% of the output) | 0.05 | 0.01 | 2.03 | model |
+| Reference current (uA) | 9.731 | 9.038 | 12.230 | model |
+| Range ratio | 3.996 | 4.001 | 3.951 | model |
+| Leakage of the off cascodes at code 0, low range (% of the output) | 0.06 | 0.01 | 2.06 | model |
 
 At ff_hot the off cascodes' leakage is 2% of the output at code 0 in the low range, so a model without the leakage term would miss there by 2%. At ss_cold the target lies only 0.15% above the midpoint of the sweep's G at codes 12 and 13 (101.94 and 104.29 uS), and the model's small error in R(8) / R(t) tips it to code 12.
 
 The figures that the transistors cannot give in CI come from the model, and were compared once with transistor runs of many samples:
 
-| Figure | Model (run S8) | Transistors |
+| Figure | Model (run S9) | Transistors |
 |---|---|---|
-| Output-to-output sigma at code 12, low range, tt (%) | 0.446 | 0.441 over 30 samples (run S8, output_match) |
-| Sigma of G before trim, ss_cold (%) | 1.51 | 1.74 at code 8 over 30 samples (run T4) |
-| Sigma of G before trim, ff_hot (%) | 1.55 | 1.61 at code 8 over 30 samples (run T4) |
-| Trim code, mean and sigma, ss_cold | 12.38 and 0.69 | 12.67 and 0.76 over 30 samples (run T4) |
-| Trim code, mean and sigma, ff_hot | 3.41 and 0.83 | 3.30 and 1.02 over 30 samples (run T4) |
-| Dies at an end of the trim range, ss_cold and ff_hot (%) | 0.04 and 0.01 | none of 30 at either corner (run T4) |
-| Output noise at 1 MHz near 40 uA, low range, tt, ss_cold, ff_hot (pA/rtHz) | 6.90, 6.91, 6.36 | 7.72, 7.85, 6.87 (run S8, noise) |
-| The same, high range (pA/rtHz) | 4.15, 4.40, 4.12 | 4.04, 4.30, 4.02 (run S8, noise) |
+| Output-to-output sigma at code 12, low range, tt (%) | 0.446 | 0.467 over 30 samples (run S9, output_match) |
+| Sigma of G before trim, ss_cold (%) | 1.51 | 1.74 at code 8 over 30 samples (run T5) |
+| Sigma of G before trim, ff_hot (%) | 1.55 | 1.61 at code 8 over 30 samples (run T5) |
+| Trim code, mean and sigma, ss_cold | 12.38 and 0.69 | 12.67 and 0.76 over 30 samples (run T5) |
+| Trim code, mean and sigma, ff_hot | 3.41 and 0.83 | 3.30 and 1.02 over 30 samples (run T5) |
+| Dies at an end of the trim range, ss_cold and ff_hot (%) | 0.04 and 0.01 | none of 30 at either corner (run T5) |
+| Output noise at 1 MHz near 40 uA, low range, tt, ss_cold, ff_hot (pA/rtHz) | 6.17, 6.17, 5.68 | 6.18, 6.21, 5.74 (run S9, noise) |
+| The same, high range (pA/rtHz) | 3.73, 3.93, 3.72 | 3.80, 3.98, 3.84 (run S9, noise) |
 
-The model's noise in the low range is 7 to 12% under the transistors'. Its terms leave out the cascodes, the code switches and cas_bias, and we have not found which part makes up the difference. The high range agrees within 3%. The model's sigma of G comes from the core copies at the production code, and run T4's from the whole circuit at code 8. The model's mean code at ss_cold lies 0.3 codes under the samples', likely for the same reason that its own code there lies one under the sweep's.
+The model's noise agrees with the transistors' within 1% in the low range and within 3% in the high range. In run S8, before the charge-balance capacitors on nmir, it lay 7 to 12% under them in the low range. The mirror's roll-off h is simulated at code 12, while the noise is taken near 40 uA, at codes 22 to 31 in the low range; the balance keeps nmir's load nearly the same at every code, which is the likely reason the two now agree, though no run has isolated it. The model's sigma of G comes from the core copies at the production code, and run T5's from the whole circuit at code 8. The model's mean code at ss_cold lies 0.3 codes under the samples', likely for the same reason that its own code there lies one under the sweep's.
 
 ## Running
 

@@ -22,8 +22,10 @@ runs `signoff run records/needlebias_trim_spread.toml --out build/runs/trim/late
 | T3 | commit of the model, target G/gm 1.0327 | ff_hot | 1.60% | 1 (1), 2 (4), 3 (12), 4 (10), 5 (3) | 0 | 0 | 99.92 to 102.39 | 95.92 to 98.57 |
 | T4 | commit of the OTA's start-up pair | ss_cold | 1.74% | 11 (1), 12 (12), 13 (13), 14 (4) | 0 | 0 | 99.92 to 102.62 | 96.17 to 98.38 |
 | T4 | commit of the OTA's start-up pair | ff_hot | 1.61% | 1 (1), 2 (5), 3 (12), 4 (8), 5 (4) | 0 | 0 | 100.17 to 102.05 | 95.96 to 98.56 |
+| T5 | commit of the charge balance on nmir | ss_cold | 1.74% | 11 (1), 12 (12), 13 (13), 14 (4) | 0 | 0 | 99.92 to 102.62 | 96.17 to 98.38 |
+| T5 | commit of the charge balance on nmir | ff_hot | 1.61% | 1 (1), 2 (5), 3 (12), 4 (8), 5 (4) | 0 | 0 | 100.17 to 102.05 | 95.96 to 98.56 |
 
-T1 ran on a working tree whose OTA and filter were still being changed. T2 is the record of the circuits of commit 99db4ee, those of sign-off run S3. T3 (`signoff run records/needlebias_trim_spread.toml --out build/runs/trim/t3 -j 4`) is the record of sign-off run S6, with the trim target G/gm of 1.0327 and gm read from a fresh operating point (doc/failures.md). Its conductances at code 8 are those of T2, since neither the circuit of the core nor the search changed, and only the target moved the codes. T4 (`signoff run records/needlebias_trim_spread.toml --out build/runs/trim/t4 -j 6`, 2 minutes on six cores) is the record of sign-off run S8. The start-up pair is off in DC, but its devices take part in every mismatch sample: the codes at ss_cold are those of T3, a few dies at ff_hot moved by one code, and the dnl and output_match samples of run S8 came out different from run S6's (doc/datasheet.md). T0 takes the codes from its conductances with the target of commit cc04761 (G = 104.05 uS). Its gm columns are left empty, because the target in bench/trim.py changed while T0 ran, so half of its gm runs used the new one.
+T1 ran on a working tree whose OTA and filter were still being changed. T2 is the record of the circuits of commit 99db4ee, those of sign-off run S3. T3 (`signoff run records/needlebias_trim_spread.toml --out build/runs/trim/t3 -j 4`) is the record of sign-off run S6, with the trim target G/gm of 1.0327 and gm read from a fresh operating point (doc/failures.md). Its conductances at code 8 are those of T2, since neither the circuit of the core nor the search changed, and only the target moved the codes. T4 (`signoff run records/needlebias_trim_spread.toml --out build/runs/trim/t4 -j 6`, 2 minutes on six cores) is the record of sign-off run S8. The start-up pair is off in DC, but its devices take part in every mismatch sample: the codes at ss_cold are those of T3, a few dies at ff_hot moved by one code, and the dnl and output_match samples of run S8 came out different from run S6's (doc/datasheet.md). T5 (`signoff run records/needlebias_trim_spread.toml --out build/runs/T5 -j 3`, 5 minutes on three cores) is the record of sign-off run S9. The new devices of the sinks come after the core in the netlist, and every figure equals T4's. T0 takes the codes from its conductances with the target of commit cc04761 (G = 104.05 uS). Its gm columns are left empty, because the target in bench/trim.py changed while T0 ran, so half of its gm runs used the new one.
 
 ## What changed
 
