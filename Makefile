@@ -3,7 +3,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/needlebias.toml
 
-# The benches that signoff starts run python3 from PATH, so the venv comes first there too.
+# Recipes, and the tools they start, find the venv's python first; the sign-off configurations
+# name build/venv/bin/python themselves.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlists gds layout-plot gmid sizes main pytest signoff test plots crossings trim-spread ramps clean

@@ -123,6 +123,23 @@ def crossing_time(time, signal, level):
     return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
 
 
+
+def last_fall(time, signal, level, name="the signal"):
+    """Time at which `signal` last falls below `level`, interpolated, or None while its last point is still at or above it.
+
+    A signal that never reaches `level` has no fall to find, and raises."""
+    time = _finite_array(time, "time")
+    signal = _finite_array(signal, "signal", time.size)
+    above = np.nonzero(signal >= level)[0]
+    if above.size == 0:
+        raise MeasureError(f"{name} never rises to {level:g}")
+    last = above[-1]
+    if last == time.size - 1:
+        return None
+    share = (signal[last] - level) / (signal[last] - signal[last + 1])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
 # linearity
 
 def dnl(currents):

@@ -4,11 +4,9 @@
 import argparse
 import sys
 
-import numpy as np
-
 import runner
 import trim
-from measure import MeasureError, crossing_time, period_mean, read_columns, settle_time, window_mean
+from measure import MeasureError, crossing_time, last_fall, period_mean, read_columns, settle_time, window_mean
 
 RAMP = 10e-6
 AFTER_RAMP = 20e-6
@@ -57,15 +55,7 @@ def bypass_open_time(columns):
 
     A gate that never rises above the level is no bypass gate, since the start-up sets it high."""
     check_record(columns)
-    time, gate = columns[:, 0], columns[:, -1]
-    above = np.nonzero(gate >= BYPASS_OPEN)[0]
-    if above.size == 0:
-        raise MeasureError(f"the bypass gate never rises to {BYPASS_OPEN:g} V")
-    last = above[-1]
-    if last == time.size - 1:
-        return None
-    share = (gate[last] - BYPASS_OPEN) / (gate[last] - gate[last + 1])
-    return time[last] + share * (time[last + 1] - time[last])
+    return last_fall(columns[:, 0], columns[:, -1], BYPASS_OPEN, "the bypass gate")
 
 
 def bypass_open_in_time(columns):

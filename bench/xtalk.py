@@ -9,7 +9,7 @@ import main as main_bench
 import runner
 import trim
 from startup import BYPASS_OPEN
-from measure import MeasureError, read_columns, settle_time, window_mean
+from measure import MeasureError, last_fall, read_columns, settle_time, window_mean
 
 OUTPUTS = runner.OUTPUTS
 VICTIM_CODE = 12
@@ -66,11 +66,11 @@ def deck(corner, hi, trim_code, name, delay=0.0):
 
 
 def bypass_open(time, gate, before=STEP_UP - REFERENCE):
-    """True when the filter's bypass gate is under BYPASS_OPEN from `before` to the end."""
-    late = time >= before
-    if not late.any():
+    """True when the filter's bypass gate has fallen under BYPASS_OPEN by `before`, for good."""
+    if time[-1] < before:
         raise MeasureError("the record ends before the first step")
-    return bool(np.max(gate[late]) < BYPASS_OPEN)
+    opened = last_fall(time, gate, BYPASS_OPEN, "the bypass gate")
+    return opened is not None and opened <= before
 
 
 def check_bypass(time, gate, before=STEP_UP - REFERENCE):

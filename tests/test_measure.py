@@ -59,6 +59,19 @@ def test_crossing_time():
         measure.crossing_time([0, 1], [0, 0.5], 1.08)
 
 
+def test_last_fall():
+    # the second fall counts, not the first; a rise through the level is no fall
+    time = [0, 1, 2, 3, 4, 5, 6]
+    assert measure.last_fall(time, [1.0, 0.0, 0.0, 1.0, 0.5, 0.0, 0.0], 0.25) == pytest.approx(4.5)
+    assert measure.last_fall(time, [0.0, 0.0, 0.0, 0.0, 0.5, 1.0, 1.0], 0.25) is None
+    # still at the level at the last point
+    assert measure.last_fall(time[:5], [1.0, 0.0, 0.0, 1.0, 0.25], 0.25) is None
+    with pytest.raises(MeasureError):
+        measure.last_fall(time, [0.0] * 7, 0.25)
+    with pytest.raises(MeasureError):
+        measure.last_fall(time, [1.0, float("nan"), 0.0, 0.0, 0.0, 0.0, 0.0], 0.25)
+
+
 # DNL
 
 def test_dnl_known_answer():

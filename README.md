@@ -26,7 +26,7 @@ The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the 
 
 The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. During start-up a kick pulls the filtered node down and an NMOS bypass ties it to pg. The bypass stays closed after the start-up releases, and its gate is let down slowly by a small copy of the core current, so it opens 1 to 25 us later, once pg has settled. The reference branch takes a 10 uA copy from pgf, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. nmir then has to rise by about 0.1 V with only two slices to lift the gates of 148 units, so a rising hi also fires a pulse of about 0.18 us (an rppd into a cap_cmim, and a NAND) that turns on a small PMOS into nmir and brings most of that charge. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
 
-A code step on one output must leave the others alone, although all of them share vcas and nmir. Each sink's switched groups take their cascode bias from a node of their own, vcas through about 100 kOhm with 1 pF to vss, so the charge that newly switched cascode gates draw does not come from the shared vcas, and the always-on base group stays on vcas itself. About 50 kOhm of rppd into each group's cascode gates makes its unit drains move in 5 to 10 ns, because in the drawn array a drain track runs beside other outputs' tracks. The units of an off group sit at VDS = 0 and hold about twice the channel charge of a saturated unit, which they take from nmir as the group turns off and give back as it turns on. NMOS capacitors on nmir, one 6.4 / 5 um for every two units at the units' L, have their source and drain switched between vss (group on) and the base drain (group off), so they hold the complement and nmir sees almost no net charge. A step of one output from code 0 to 31 and back moves each other output by at most 7.5%, for a few ns, and all are back within 1% after 0.13 us (run S9).
+A code step on one output must leave the others alone, although all of them share vcas and nmir. Each sink's switched groups take their cascode bias from a node of their own, vcas through about 100 kOhm with 1 pF to vss, so the charge that newly switched cascode gates draw does not come from the shared vcas, and the always-on base group stays on vcas itself. About 50 kOhm of rppd into each group's cascode gates makes its unit drains move in 5 to 10 ns, because in the drawn array a drain track runs beside other outputs' tracks. The units of an off group sit at VDS = 0 and hold about twice the channel charge of a saturated unit, which they take from nmir as the group turns off and give back as it turns on. NMOS capacitors on nmir, one 6.4 / 5 um for every two units at the units' L, have their source and drain switched between vss (group on) and the base drain (group off), so they hold the complement and nmir sees almost no net charge. A step of one output from code 0 to 31 and back moves each other output by at most 7.5%, for a few ns, and all are back within 1% after 0.13 us (run S9, schematic, array extracted).
 
 The unit NMOS of the reference slices and the outputs form the drawn array, mirror_array (layout/mirror_array.py). It is a grid of 10 x 15 identical 8 / 5 um units in one orientation inside a ring of dummies, 112.7 x 125.6 um. Units are placed in point-symmetric pairs, so every group of two or more units has its centroid on the array's centre, and the four single units sit nearest the centre. Substrate ties to vss run below every row and at both sides. Each row has a Metal2 track for every drain net in it, and vertical Metal3 trunks join the rows. Every whole-circuit bench simulates this array as extracted by Magic.
 
@@ -133,9 +133,9 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 | vcas | a diode on a copy of the unit current | the same diode with an rppd in its source | spreads the unit VDS between the ranges (see above) |
 | range-step kick | none | a 0.18 us pulse into nmir on a rising hi | the two high-range slices alone took 1.8 to 2.0 us to settle nmir, against the 2 us stretch row |
 | OTA start-up pair | none | a second pair with its own tail and load, on while the bypass gate is high | one pair slewed pg with the filter's 10 pF on it for 3.5 us at ss_hot_low, and a 1 us ramp took 5.07 us there (design review D9) |
-| switched groups' cascode bias | vcas | vcas through 100 kOhm onto 1 pF, one node for each output | a 0 to 31 step drew its cascode gates' charge from the shared vcas, which dipped 140 mV and took the other outputs down by 79% (design review E7) |
-| code switching | minimum switches straight onto the cascode gates | 50 kOhm between the switches and the gates | the array's drain tracks couple up to 15 fF between outputs (design review E7) |
-| charge balance on nmir | none | NMOS capacitors on nmir, switched opposite to each group | an off group's units take channel charge from nmir, which moved the other outputs by 13% for up to 1 us (design review E7) |
+| switched groups' cascode bias | vcas | vcas through 100 kOhm onto 1 pF, one node for each output | a 0 to 31 step drew its cascode gates' charge from the shared vcas, which dipped 140 mV and took the other outputs down by 79% (run XT0, schematic, array extracted; design review E7) |
+| code switching | minimum switches straight onto the cascode gates | 50 kOhm between the switches and the gates | the array's drain tracks couple up to 15 fF between outputs (Magic's extraction of the array, run XT6, doc/failures.md; design review E7) |
+| charge balance on nmir | none | NMOS capacitors on nmir, switched opposite to each group | an off group's units take channel charge from nmir, which moved the other outputs by 13% for up to 1 us (run XT0, schematic, array extracted; design review E7) |
 
 ## Files
 
