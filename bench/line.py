@@ -3,6 +3,8 @@
 
 import sys
 
+import numpy as np
+
 import runner
 import supply
 import trim
@@ -35,7 +37,12 @@ def run_state(corner, hi, code, trim_code):
     name = f"line_{supply.state_name(hi, code)}"
     log = runner.run(deck(corner, hi, code, trim_code, name), name, corner.folder)
     runner.check_operating_point(log, f"the supply sweep of {name}")
-    return supply.sweep_changes(read_columns(corner.folder / f"{name}.txt", 1 + OUTPUTS))
+    columns = read_columns(corner.folder / f"{name}.txt", 1 + OUTPUTS)
+    changes = supply.sweep_changes(columns)
+    for output in range(OUTPUTS):
+        current = float(np.interp(supply.SUPPLY_NOMINAL, columns[:, 0], -columns[:, 1 + output]))
+        supply.check_current(current, supply.nominal(hi, code), f"out{output} of {name}")
+    return changes
 
 
 def main():

@@ -103,7 +103,9 @@ def test_line_picks_the_worst_state(monkeypatch, tmp_path, capsys):
 
     def write(lines, name, folder):
         state = next(key for key in slopes if name == f"line_{supply.state_name(*key)}")
-        np.savetxt(folder / f"{name}.txt", line_columns([slopes[state], 0.01, slopes[state] / 2, 0.0]))
+        columns = line_columns([slopes[state], 0.01, slopes[state] / 2, 0.0])
+        columns[:, 1:] *= supply.nominal(*state) / CURRENT
+        np.savetxt(folder / f"{name}.txt", columns)
         return ""
 
     start_bench(monkeypatch, tmp_path, write)
@@ -113,6 +115,16 @@ def test_line_picks_the_worst_state(monkeypatch, tmp_path, capsys):
     assert "line_code0_pct = 0.7200" in printed
     assert "line_hi_c12_pct = 0.9600" in printed
     assert "trim_code = 8" in printed
+
+
+def test_line_dead_output_fails(monkeypatch, tmp_path):
+    # every state's outputs at 20 uA, which is far from code 31's current in either range
+    def write(lines, name, folder):
+        np.savetxt(folder / f"{name}.txt", line_columns([0.01] * 4))
+        return ""
+
+    start_bench(monkeypatch, tmp_path, write)
+    assert line.main() == 1
 
 
 # psrr
