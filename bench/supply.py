@@ -20,7 +20,7 @@ RIPPLE_STEP = 0.1
 BAND_TOLERANCE = 1e-6
 # 10 GOhm from every node to ground gives Newton a path at the nodes that carry only nA, such as
 # the bypass gate of ref_filter. Without it the ripple deck's operating point at ss_cold needed
-# the transient fallback. It moves the line figure by about 0.01 points and psrr by far less.
+# the transient fallback. It moves the line figure by about 0.01 points and psrr by 0.002 at tt.
 SHUNT = ".options rshunt=1e10"
 
 

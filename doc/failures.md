@@ -196,3 +196,9 @@ The first try of run S9 was started by hand, without a make target, and its benc
 ## The crosstalk bench at a slow, cold crossing
 
 In run X5 the xtalk bench gave no value at ss_cold_high (ss, 1.32 V, 0 C, wcs): the filter's bypass opened 33.3 us into the run, and the bench, whose first step is at 34 us, asks for it a microsecond before. It failed, as a bench must when its record cannot show a settled part. A range whose bypass is still closed then now runs again with its steps, data and end 30 us later, then 90 us later, and the bench fails only after that (tests/test_xtalk.py). Run X5b gives that crossing's figures.
+
+## The ripple bench's operating point at ss_cold
+
+The ripple bench starts its transient from the operating point, with every output driving its CML pair and the transient benches' options (gear, reltol = 1e-4). At ss_cold that operating point failed gmin and source stepping, and ngspice fell back to a transient one, which the bench rejects. The psrr deck of the same state, with the outputs held, converged.
+
+Fix: the three supply benches run with rshunt = 10 GOhm, as the dnl bench does. The operating point at ss_cold then takes 2.5 s, and the ripple figure at tt moves from -0.5669% to -0.5673%. In the line bench rshunt adds about 0.01 points (1.789% against 1.779% at tt, code 12, low range), and psrr_low by 0.002 points (2.7257% against 2.7235% at tt).
