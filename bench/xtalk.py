@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Crosstalk between outputs: out0 steps from code 0 to 31 and back while out1 to out3 hold code 12."""
+"""Crosstalk between outputs: out0, out1 and out2 step together while out3 holds code 12, then out0 steps alone."""
 
 import sys
 
@@ -14,14 +14,21 @@ from measure import MeasureError, last_fall, read_columns, settle_time, window_m
 OUTPUTS = runner.OUTPUTS
 VICTIM_CODE = 12
 RAMP = 10e-6
+# The joint step comes first, since out1 and out2 then start at code 0 and need only one
+# more step (to code 12) before out0 steps alone with all three as victims.
+JOINT = (0, 1, 2)
+JOINT_UP = 34e-6
+JOINT_DOWN = 37e-6
+PREPARE = 40e-6
+STEP_UP = 43e-6
+STEP_DOWN = 47e-6
+DATA_START = 51e-6
+STOP = 52e-6
 # The filter's bypass opens 1 to 25 us after the start-up lets go, and pgf still moves while it
 # does, so the first step waits for it. A range whose bypass is still closed a microsecond before
 # the first step runs again with the whole timeline DELAY later, then 3 x DELAY later (the bypass
 # opened 33.3 us into the run at the crossing ss_cold_high), and the bench fails after that.
-STEP_UP = 34e-6
-STEP_DOWN = 38e-6
-DATA_START = 42e-6
-STOP = 43e-6
+FIRST_STEP = JOINT_UP
 REFERENCE = 1e-6
 # the reference window ends this far ahead of a step, clear of the code edges
 GUARD = 10e-9
@@ -32,6 +39,20 @@ DATA_EDGE = 0.5e-9
 DATA_SETTLE = 0.3e-6
 DELAY = 30e-6
 LONGER_RUNS = 2
+# step name: (start, end of its window, victims)
+STEPS = {"joint_up": (JOINT_UP, JOINT_DOWN, (3,)),
+         "joint_down": (JOINT_DOWN, PREPARE, (3,)),
+         "up": (STEP_UP, STEP_DOWN, (1, 2, 3)),
+         "down": (STEP_DOWN, DATA_START, (1, 2, 3))}
+SINGLE = ("up", "down")
+JOINT_STEPS = ("joint_up", "joint_down")
+
+
+def code_timeline(output):
+    """(time, code) steps of out0, or of out1 and out2, which all start at code 0."""
+    single = [(STEP_UP, 31), (STEP_DOWN, 0)] if output == 0 else []
+    settled = [] if output == 0 else [(PREPARE, VICTIM_CODE)]
+    return [(JOINT_UP, 31), (JOINT_DOWN, 0)] + settled + single
 
 
 def deck(corner, hi, trim_code, name, delay=0.0):
@@ -42,15 +63,18 @@ def deck(corner, hi, trim_code, name, delay=0.0):
     lines += ["itest 0 gmtest dc 0", runner.dut_line()]
     lines.append(f"vsupply vdd 0 pwl(0 0 {RAMP:g} {corner.vdd:g})")
 
-    # out0's code bits, stepped together
-    for bit in range(runner.CODE_BITS):
-        lines.append(main_bench.step_source(f"vbit{bit}", f"bit{bit}", [(STEP_UP + delay, 1), (STEP_DOWN + delay, 0)],
-                                            corner.vdd))
-        lines.append(f"rcode0_{bit} bit{bit} code0_{bit} {runner.INPUT_OHM:g}")
+    # out0's code bits, and those of out1 and out2, which share their sources
+    for node, outputs in (("bit", (0,)), ("joint", (1, 2))):
+        timeline = code_timeline(outputs[0])
+        for bit in range(runner.CODE_BITS):
+            levels = [(time + delay, (code >> bit) & 1) for time, code in timeline]
+            lines.append(main_bench.step_source(f"v{node}{bit}", f"{node}{bit}", levels, corner.vdd))
+            lines += [f"rcode{output}_{bit} {node}{bit} code{output}_{bit} {runner.INPUT_OHM:g}" for output in outputs]
 
-    # the other outputs, the range and the trim, tied through the supply
+    # out3, the range and the trim, tied through the supply
     levels = runner.code_levels(VICTIM_CODE, hi, trim_code)
-    lines += [line for line in runner.tied_inputs(levels) if not line.startswith("rcode0_")]
+    stepped = tuple(f"rcode{output}_" for output in JOINT)
+    lines += [line for line in runner.tied_inputs(levels) if not line.startswith(stepped)]
 
     # out0's pair switches once the steps are done; the others stay still, so a deviation of
     # their current is the coupling alone
@@ -65,7 +89,7 @@ def deck(corner, hi, trim_code, name, delay=0.0):
     return lines
 
 
-def bypass_open(time, gate, before=STEP_UP - REFERENCE):
+def bypass_open(time, gate, before=FIRST_STEP - REFERENCE):
     """True when the filter's bypass gate has fallen under BYPASS_OPEN by `before`, for good."""
     if time[-1] < before:
         raise MeasureError("the record ends before the first step")
@@ -73,7 +97,7 @@ def bypass_open(time, gate, before=STEP_UP - REFERENCE):
     return opened is not None and opened <= before
 
 
-def check_bypass(time, gate, before=STEP_UP - REFERENCE):
+def check_bypass(time, gate, before=FIRST_STEP - REFERENCE):
     """Raise unless the filter's bypass gate is under BYPASS_OPEN from `before` to the end."""
     if not bypass_open(time, gate, before):
         raise MeasureError(f"the filter's bypass has not opened {before * 1e6:g} us into the run")
@@ -109,18 +133,17 @@ def data_shift(time, current, start=DATA_START, settle=DATA_SETTLE, period=DATA_
 
 
 def victims(columns, delay=0.0):
-    """{(output, step): (peak, settle)} of out1 to out3, and {output: data shift}, on a timeline `delay` late."""
+    """{(output, step): (peak, settle)} of every step's victims, and {output: data shift}, on a timeline `delay` late."""
     if columns.ndim != 2 or columns.shape[1] != 2 + OUTPUTS:
         raise MeasureError("expected time, bypass gate and four output currents")
     time = columns[:, 0]
-    check_bypass(time, columns[:, 1], STEP_UP + delay - REFERENCE)
-    steps = {"up": (STEP_UP + delay, STEP_DOWN + delay), "down": (STEP_DOWN + delay, DATA_START + delay)}
+    check_bypass(time, columns[:, 1], FIRST_STEP + delay - REFERENCE)
     responses, shifts = {}, {}
+    for name, (step, stop, outputs) in STEPS.items():
+        for output in outputs:
+            responses[(output, name)] = step_response(time, -columns[:, 2 + output], step + delay, stop + delay)
     for output in range(1, OUTPUTS):
-        current = -columns[:, 2 + output]
-        for name, (step, stop) in steps.items():
-            responses[(output, name)] = step_response(time, current, step, stop)
-        shifts[output] = data_shift(time, current, start=DATA_START + delay)
+        shifts[output] = data_shift(time, -columns[:, 2 + output], start=DATA_START + delay)
     return responses, shifts
 
 
@@ -134,6 +157,23 @@ def worst(responses, shifts):
     return peaks, settles, max(abs(value) for value in shifts.values())
 
 
+def summary(figures):
+    """Printed figures in their units from {hi: (peaks, settles, shift)}.
+
+    peak_pct and settle_us are the worst of the single and the joint steps in both ranges."""
+    found = {}
+    for steps, suffix in ((SINGLE, "single"), (JOINT_STEPS, "joint")):
+        try:
+            found[f"peak_{suffix}_pct"] = 100 * max(peaks[step] for peaks, _, _ in figures.values() for step in steps)
+            found[f"settle_{suffix}_us"] = 1e6 * max(settles[step] for _, settles, _ in figures.values() for step in steps)
+        except (KeyError, ValueError):
+            raise MeasureError(f"a range lacks the {suffix} steps") from None
+    found["peak_pct"] = max(found["peak_single_pct"], found["peak_joint_pct"])
+    found["settle_us"] = max(found["settle_single_us"], found["settle_joint_us"])
+    found["data_pct"] = 100 * max(shift for _, _, shift in figures.values())
+    return found
+
+
 def run_range(corner, hi, trim_code):
     """Worst figures of one range, and the delay of the run that gave them.
 
@@ -143,10 +183,10 @@ def run_range(corner, hi, trim_code):
         delay = DELAY * (2 ** run - 1)
         runner.run(deck(corner, hi, trim_code, name, delay), name, corner.folder)
         columns = read_columns(corner.folder / f"{name}.txt", 2 + OUTPUTS)
-        if bypass_open(columns[:, 0], columns[:, 1], STEP_UP + delay - REFERENCE):
+        if bypass_open(columns[:, 0], columns[:, 1], FIRST_STEP + delay - REFERENCE):
             return worst(*victims(columns, delay)), delay
     raise MeasureError(f"hi {hi}: the filter's bypass had not opened "
-                       f"{(STEP_UP + delay - REFERENCE) * 1e6:g} us into the last run")
+                       f"{(FIRST_STEP + delay - REFERENCE) * 1e6:g} us into the last run")
 
 
 def main():
@@ -156,19 +196,19 @@ def main():
         figures, delays = {}, {}
         for hi in (0, 1):
             figures[hi], delays[hi] = run_range(corner, hi, trim_code)
+        totals = summary(figures)
     except (runner.SimulationError, MeasureError, OSError) as error:
         return runner.fail(str(error))
     print(f"trim_code = {trim_code}")
     for hi, (peaks, settles, shift) in figures.items():
         range_name = "hi" if hi else "lo"
-        for step in ("up", "down"):
+        for step in SINGLE + JOINT_STEPS:
             print(f"peak_{range_name}_{step}_pct = {100 * peaks[step]:.3f}")
             print(f"settle_{range_name}_{step}_us = {1e6 * settles[step]:.4f}")
         print(f"data_{range_name}_pct = {100 * shift:.4f}")
         print(f"delay_{range_name}_us = {1e6 * delays[hi]:g}")
-    print(f"peak_pct = {100 * max(max(peaks.values()) for peaks, _, _ in figures.values()):.3f}")
-    print(f"settle_us = {1e6 * max(max(settles.values()) for _, settles, _ in figures.values()):.4f}")
-    print(f"data_pct = {100 * max(shift for _, _, shift in figures.values()):.4f}")
+    for name, value in totals.items():
+        print(f"{name} = {value:.4f}" if name.startswith(("settle", "data")) else f"{name} = {value:.3f}")
     return 0
 
 
