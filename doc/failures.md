@@ -201,7 +201,7 @@ In run X5 the xtalk bench gave no value at ss_cold_high (ss, 1.32 V, 0 C, wcs): 
 
 When out0, out1 and out2 step together from code 0 to 31 and back while out3 holds code 12 (the joint step of the xtalk bench), out3 moved by 19.7% in the high range and 10.3% in the low range at tt, and took 0.58 us to settle. A copy of the bench's deck at tt that also saves nmir, vcas, the outputs' own bias nodes, the drain tracks and the output nodes shows three parts:
 
-1. High range, step up. nmir rises by 14.8 mV at 10 ns and is back by 50 ns. The units give up their channel charge while their drains rise, within 5 to 10 ns, and the balance capacitors, pulled down through 15 kOhm, take theirs 10 to 20 ns later. With vcas held still (a diagnostic copy only, an ideal source behind a 3 us filter) the peak is the same, so nmir is the path.
+1. High range, step up. nmir rises by 14.8 mV at 10 ns and is back by 50 ns. The units give up their channel charge while their drains rise, within 5 to 10 ns, and the balance capacitors, pulled down through 15 kOhm, take theirs 10 to 20 ns later. With the 5 kOhm pull-down below, holding vcas still (a diagnostic copy only, an ideal source behind a 3 us filter) leaves the high range's peak at 11.9% against 11.5%, so nmir is the path there.
 2. Low range, step up. The three stepping outputs' own bias nodes dip by 80 to 110 mV, and their recharge through 100 kOhm pulls the shared vcas down by 23 mV within 5 ns. The victim's base cascodes sat on vcas and passed the dip to the output (-10% at 5 ns).
 3. Step down, both ranges. out3 moves by 12.8% (high) and 9.7% (low) within 2 to 3 ns. With the schematic array instead of the extracted one this falls to 9.2% and 4.7%, so about half comes from the drain tracks. The largest couplings into out3's tracks are from d2_5 (21 fF to d3_0 and 20 fF to d3_4), and a group's drain falls within 1 to 2 ns once its cascode turns off, because its own units discharge it.
 
@@ -220,6 +220,6 @@ Each form below is the same deck on a copy of the sink at tt, with the peaks of 
 | kept form with 50 kOhm in series with the cascode gates' pull-down | 10.2 | 16.2 | 10.0 | 13.7 |
 | the same with 150 kOhm | 8.4 | 20.7 | 10.3 | 17.5 |
 
-A faster pull-down fixes the high range but makes the low range worse, because there the units give up their charge later and the vcas dip, which had partly offset the rise of nmir, is left alone. Moving the base group onto the output's own bias removes the vcas dip from the victim. A slower pull-up, a wider one or a slower turn-off of the cascode gates all make the step down worse: on a step down the balance capacitors must give their charge back exactly as the units take theirs, within 1 to 2 ns, and any lag shows on nmir (-15 mV with 15 kOhm in the pull-up).
+A faster pull-down fixes the high range but makes the low range worse, because there the units give up their charge later and the vcas dip, which had partly offset the rise of nmir, is left alone. Moving the base group onto the output's own bias removes the vcas dip from the victim. A slower pull-up, a wider one or a slower turn-off of the cascode gates all make the step down worse. On a step down the balance capacitors seem to have to give their charge back just as the units take theirs, within 1 to 2 ns, and any lag shows on nmir (-15 mV with 15 kOhm in the pull-up).
 
 The kept form, run through the xtalk bench at tt, gives a joint peak of 12.98% (19.73% before) and a single-step peak of 5.24% (6.79%). The row xtalk_peak still misses at 10%. The joint step now takes 0.631 us to settle in the low range instead of 0.580 us, because a faster balance leaves a little more of the slow tail on nmir there. The single step still settles in 0.121 us, and the data crosstalk is 0.0022% (0.0019% before). The range step at tt takes 1.018 us, which is no slower than before. What is left is the step down, in both ranges, together with nmir's rise in the high range. Both need the balance capacitors to follow the units within a nanosecond or two, or a drain that falls more slowly when its group turns off, together with a balance that follows it.
