@@ -2,12 +2,13 @@
 .subckt ota vdd vss inp inn out pg cm boost
 
 * tail bias
-* The tail diode is fed by a long PMOS with its gate at vss rather than by a copy on pg, so the
-* tail stays bounded (1.3 to 2.7 uA over the corners) when pg is pulled low. A degenerated load
-* cannot carry the tail of a copy on pg there, and the OTA would then pull pg further down.
-* An rppd feed bounds the tail as well, but together with the rppd load it left ngspice
-* unable to find the operating point at ff_hot.
-xm_tail_source nt vss vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1
+* The tail diode is fed by a fifth of M3 on pg, so the tail follows the core current and not the
+* supply. A long PMOS with its gate at vss below it bounds the tail when pg is pulled low, because
+* a degenerated load cannot carry a large tail and the OTA would then pull pg further down. That
+* long PMOS alone set the tail before, which then rose 62% from 1.08 to 1.32 V, and the OTA's offset
+* with it moved gm by about 0.2%.
+xm_tail_source tail_feed pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+xm_tail_bound nt vss tail_feed vdd sg13_lv_pmos w=1.2u l=10u ng=1
 * gm/ID near 25 at 1.9 uA, so the tail saturates near 0.12 V
 xm_tail_diode nt nt vss vss sg13_lv_nmos w=8u l=1u ng=1
 xm_tail tail nt vss vss sg13_lv_nmos w=8u l=1u ng=1
@@ -50,16 +51,24 @@ xr_load vdd source_out vss rppd w=0.5u l=100u b=1
 * compensation
 * Rz and Cc hang on the pg port rather than on out. Both are the same net in the top, but a
 * loop probe placed between out and pg then sees the whole loop, not a local loop through Cc.
-* 62 kOhm, well above 1/gm4 (13 kOhm), because the path through A adds gm3/gm1 to the zero
-* and the zero must stay in the left half-plane at every corner
-xr_null pg zero vss rppd w=0.5u l=120u b=0
-* 2.5 pF, crossover near 1.3 MHz at tt
+* 83 kOhm, well above 1/gm4 (13 kOhm), because the path through A adds gm3/gm1 to the zero
+* and the zero must stay in the left half-plane at every corner. The cascode on M4 raised B's
+* impedance, and 62 kOhm then left the start-up state 55 degrees at tt.
+xr_null pg zero vss rppd w=0.5u l=160u b=0
+* 2.5 pF, crossover near 0.6 MHz at tt
 xc_miller cm zero cap_cmim w=40.5u l=40.5u
+
+* supply follower
+* About 2 pF from pg to vdd, so pg follows a fast ripple on vdd. Without it pg followed a 10 MHz
+* ripple by 74% only, M3 and M4 rectified the VSG ripple left between them, and the loop moved
+* pg's mean to hold the core current while the filtered reference copy saw no ripple: a 50 mV
+* ripple took 0.34% off every output. It costs the loop about 4 degrees.
+xc_follow pg vdd cap_cmim w=36u l=36u
 
 * ramp balance
 * While the supply ramps, pg follows it and Cc pours C dV/dt (33 nA on a 100 us ramp) into B
 * alone, so M2 carries more than M1 and the core runs 0.5 % low until the ramp ends. An equal
 * network from pg to A pours the same current into M1, and the two branches stay balanced.
-xr_balance pg zero_balance vss rppd w=0.5u l=120u b=0
+xr_balance pg zero_balance vss rppd w=0.5u l=160u b=0
 xc_balance inn zero_balance cap_cmim w=40.5u l=40.5u
 .ends ota

@@ -1,11 +1,12 @@
 * one output: unit cascodes, their code switches, and the charge balance on nmir
-.subckt sink vdd vss vcas nmir out d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4
+.subckt sink vdd vss pg ref nmir out d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4
 
 * the output's own cascode bias
-* A group turning on draws its cascode gates' charge from here, not from the shared vcas, which
-* dipped 140 to 240 mV on a 0 to 31 step and took every other output down by 75 % for a few ns.
-* About 100 kOhm and 1 pF, so the shared vcas sees only the recharge, spread over 0.1 us.
-xr_own vcas vcas_own vss rppd w=0.5u l=200u b=0
+* Its own amplifier holds the base unit drain d0 at the reference slice drain ref, so an output's
+* units sit at the reference units' VDS whatever the output does. With the gates on vcas the unit
+* drain rose 17 to 30 mV as a CML tail rode the supply, and the output 0.8 to 0.9% with it.
+* A group turning on draws its cascode gates' charge from the 1 pF here, not from a shared node.
+xreg vdd vss pg ref d0 vcas_own cas_reg
 xc_own vcas_own vss cap_cmim w=26u l=26u
 
 * base group, always on

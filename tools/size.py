@@ -23,10 +23,15 @@ CRITERIA = {
         {"devices": r"xm1", "type": "nmos", "current": 10e-6, "length": 2.0, "gm_id": 10.0,
          "criterion": "gm 100 uS at 10 uA, L 2 um for area against the M1 to M2 mismatch"},
         {"devices": r"xm2[a-d]", "reason": "exactly M1, four separate units for K = 4"},
-        {"devices": r"xm_sw[0-3]", "reason": "Ron under a tenth of its segment at ss, 1.08 V, 0 C"},
+        {"devices": r"xm_sw[0-3]", "reason": "Ron under 1% of its segment at ss, 1.08 V, 0 C, so the trim pins' level barely moves R"},
+        {"devices": r"xm[34]_cas", "reason": "cascodes of M3 and M4, L 1 um for gain, on the shared pcas"},
+        {"devices": r"xcas_sink", "reason": "a tenth of M1's current density, L 4 um so pcas does not move with its drain"},
+        {"devices": r"xcas_diode", "reason": "sets about 0.3 V of VSD on M3 at 1.08 V, so the cascodes fit above nb at ss, 0 C"},
+        {"devices": r"xcas_bleed", "reason": "tens of nA from the supply, so pcas exists while the core is still off"},
     ],
     "ota": [
-        {"devices": r"xm_tail_source", "reason": "gate at vss, long, so the tail stays near 2 uA when pg is pulled low"},
+        {"devices": r"xm_tail_source", "reason": "a fifth of M3 on pg, so the tail follows the core current and not the supply"},
+        {"devices": r"xm_tail_bound", "reason": "gate at vss, long, so the tail stays bounded when pg is pulled low"},
         {"devices": r"xm_boost_tail", "reason": "exactly the tail, on the tail diode"},
         {"devices": r"xm_boost_switch", "reason": "in the tail, off with the bypass gate at vss, a few mV of drop when on"},
         {"devices": r"xm_boost_in[pn]", "reason": "exactly the main pair"},
@@ -48,6 +53,7 @@ CRITERIA = {
     ],
     "replica": [
         {"devices": r"xm2", "reason": "exactly M3"},
+        {"devices": r"xm2_cas", "reason": "exactly M3's cascode"},
         {"devices": r"xm1", "reason": "exactly M1"},
     ],
     "ref_filter": [
@@ -61,11 +67,18 @@ CRITERIA = {
     ],
     "reference": [
         {"devices": r"xcopy", "reason": "exactly M3, carries the core current"},
-        {"devices": r"xlevel", "reason": "exactly M3, holds the copy's drain one VSG above vss"},
+        {"devices": r"xcopy_cas", "reason": "exactly M3's cascode, on pcas"},
         {"devices": r"xcas[0-7]", "reason": "twice the output cascode, takes back VGS at 0.02 to 0.06 V of VDS"},
         {"devices": r"xinv[np]|xpass[np]|xpull", "label": "inverter, switches", "reason": "minimum logic and switches, no DC current"},
         {"devices": r"xlate_[np]|xnand_[np][12]", "label": "kick pulse logic", "reason": "minimum logic, no DC current"},
         {"devices": r"xkick", "reason": "tried at 1 / 1 um and 1 / 1.5 um on the rangesw bench, 1.5 um left -6 to +9 % of the step"},
+    ],
+    "cas_reg": [
+        {"devices": r"xtail_copy|xpull_copy", "reason": "a tenth of M3 on pg, about 1 uA that follows the core current"},
+        {"devices": r"xtail_bound|xpull_bound", "reason": "gate at vss, long, bounds the copies while pg is held low"},
+        {"devices": r"xin_(ref|sense)", "reason": "100 um2 each for offset, PMOS for an input 0.1 to 0.3 V above vss"},
+        {"devices": r"xload(_diode)?", "reason": "40 um2 for offset, long for gain"},
+        {"devices": r"xstage", "reason": "twice the load at twice its current, so first rests at the load's VGS"},
     ],
     "cas_bias": [
         {"devices": r"xsense", "reason": "1.6 units of width at the unit's L, for about 2.3 uA low and 8.2 uA high"},
