@@ -109,7 +109,7 @@ def mirror_lines(corner, i_ref, title):
     for output in range(runner.OUTPUTS):
         drains = " ".join(f"d{output}_{group}" for group in range(6))
         lines += [f"rcode{output}_{bit} bit{bit} code{output}_{bit} {runner.INPUT_OHM:g}" for bit in range(runner.CODE_BITS)]
-        lines += [f"xsink{output} vdd 0 pg r0 nmir out{output} {drains} "
+        lines += [f"xsink{output} vdd 0 pg vcas r0 nmir out{output} {drains} "
                   + " ".join(f"code{output}_{bit}" for bit in range(runner.CODE_BITS)) + " sink",
                   f"vout{output} out{output}_src 0 dc {runner.OUTPUT_VOLT}",
                   f"rout{output} out{output}_src out{output} {runner.OUTPUT_OHM:g}"]

@@ -1,5 +1,5 @@
 * one output: unit cascodes, their code switches, and the charge balance on nmir
-.subckt sink vdd vss pg ref nmir out d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4
+.subckt sink vdd vss pg vcas ref nmir out d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4
 
 * the output's own cascode bias
 * Its own amplifier holds the base unit drain d0 at the reference slice drain ref, so an output's
@@ -8,6 +8,10 @@
 * A group turning on draws its cascode gates' charge from the 1 pF here, not from a shared node.
 xreg vdd vss pg ref d0 vcas_own cas_reg
 xc_own vcas_own vss cap_cmim w=26u l=26u
+* About 100 kOhm from vcas brings the node up with the supply, where the amplifier alone slewed
+* it at 0.35 V/us and the outputs rang for 2 us. Once settled the amplifier holds the node within
+* millivolts of vcas, so the resistor carries under 0.2 uA, which the loop takes up.
+xr_own vcas vcas_own vss rppd w=0.5u l=200u b=0
 
 * base group, always on
 * unit cascode W 3u L 0.13u: minimum L has the highest VT here, so an off cascode leaks under 4 nA at ff_hot

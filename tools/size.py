@@ -49,6 +49,7 @@ CRITERIA = {
         {"devices": r"xm_sense", "reason": "trips at nb near 0.3 V"},
         {"devices": r"xm_inv_[pn]", "reason": "small inverter for the injector gate"},
         {"devices": r"xm_kick", "reason": "limits the pg pull-down to about 5 uA, minimum W"},
+        {"devices": r"xm_cascodes", "reason": "small switch, holds pcas low while the core is off"},
         {"devices": r"xm_inject", "reason": "30 uA into nmir while active"},
     ],
     "replica": [
