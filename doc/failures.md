@@ -229,3 +229,39 @@ Each form below is the same deck on a copy of the sink at tt, with the peaks of 
 A faster pull-down fixes the high range but makes the low range worse, because there the units give up their charge later and the vcas dip, which had partly offset the rise of nmir, is left alone. Moving the base group onto the output's own bias removes the vcas dip from the victim. A slower pull-up, a wider one or a slower turn-off of the cascode gates all make the step down worse. On a step down the balance capacitors seem to have to give their charge back just as the units take theirs, within 1 to 2 ns, and any lag shows on nmir (-15 mV with 15 kOhm in the pull-up).
 
 The kept form, run through the xtalk bench at tt, gives a joint peak of 12.98% (19.73% before) and a single-step peak of 5.24% (6.79%). The row xtalk_peak still misses at 10%. The joint step now takes 0.631 us to settle in the low range instead of 0.580 us, because a faster balance leaves a little more of the slow tail on nmir there. The single step still settles in 0.121 us, and the data crosstalk is 0.0022% (0.0019% before). The range step at tt takes 1.018 us, which is no slower than before. What is left is the step down, in both ranges, together with nmir's rise in the high range. Both need the balance capacitors to follow the units within a nanosecond or two, or a drain that falls more slowly when its group turns off, together with a balance that follows it.
+
+## The core and the reference copy following the supply
+
+With every output held at 0.6 V, the outputs rose 1.02% at tt and 1.53% at ss_cold from 1.08 to 1.32 V (bench/blocks/line_paths.sp, a DC sweep that also prints the core current, the OTA tail, the reference copy and the nodes between them, at each corner's production code). Three paths added up, each found by taking it out on its own:
+
+1. The trim switches' gates are the trim pins, at vdd. As the supply rose, the closed switches' resistance fell and gm rose by 0.45% at tt and 0.87% at ss_cold (the same sweep with the trim pins tied to a fixed 1.2 V). The switches are now ten times wider, under 1% of their segment at 1.08 V, ss, 0 C.
+2. The OTA's tail came from a long PMOS with its gate at vss and rose 62% over the span, and the OTA's offset moved with it. The tail is now fed by a fifth of M3 on pg, with the long PMOS below it as a bound for the start-up (6 to 13% over the span). The core then moved 0.11 to 0.15%.
+3. The reference copy's drain was held at a fixed height above vss by a level shift, so its VSD took the whole supply, while M3's drain sits at nb, 0.2 V lower, where the Early effect is weaker: the copy rose 0.3% more than the core. M3, M4, the replica's PMOS and the copy now have the same PMOS cascode on a shared gate pcas, set by a copy of M1 into a small PMOS diode. Cascoding M3 alone moved the core by 1.8% (M3 and M4 must see the same VSD), and the cascode on M4 raised B's impedance, which left the loop's start-up state 55 degrees at tt until the nulling resistor went from 62 to 83 kOhm.
+
+The first pcas bias followed the supply by only 68%: its bleed from vdd, there so that pcas exists before nb rises, carried a third of the bias and doubled over the span. A smaller diode then put pcas at 0.1 V, where the copy of M1 left saturation (33%). The kept form (diode 0.4 / 5 um, copy 0.74 / 4 um, a 100 um bleed) follows it by 84%. With the outputs held the line is then 0.15 / 0.19 / 0.18% at tt / ss_cold / ff_hot.
+
+pcas sits near vdd until the core conducts, and on a 1 us ramp the cascodes then held M3 back while the start-up pulled pg ever lower: pg reached 0.86 V under vdd and the outputs rang for 2 us. The start-up now holds pcas at vss while it is active.
+
+## Outputs riding the supply: the unit drains
+
+With each output driving its CML pair, the tail rides the supply and the output rose 0.8 to 0.96% more than with the output held (line_paths.sp with held=0, codes 12 low and 31 high). The output unit's drain rose 17 mV in the low range and 30 mV in the high range against 6 and 10 mV for the reference slices, through the minimum-length cascode's gain of about 20. Longer and thick-oxide cascodes had failed before (section "Low range moving with the supply at ff_hot").
+
+Fix: each output's cascode gates now come from an amplifier of its own (circuit/cas_reg.spice) that holds the base group's unit drain at the drain of reference slice 0. The line with the CML pairs riding is 0.09 to 0.17% at the three corners (line_paths.sp), and the main bench's error against nominal fell from 3.1% to 0.65% at tt, since the output units now sit at the reference units' VDS. Two forms failed on the way:
+
+1. The four amplifiers' reference inputs on r0 itself. A step on one output swings its amplifier's tail, and the input devices' gate capacitance carried it onto r0 and into every other output: the xtalk bench's single step gave 14.5% and the joint step 38.6% at tt. Each amplifier now sees r0 through about 200 kOhm and 0.5 pF: 5.8% and 14.2%.
+2. The amplifier alone on the output's 1 pF, slewing it at 0.35 V/us after start-up, so the outputs overshot by 46% and rang until 4.3 us after the ramp began. About 100 kOhm from vcas, the output's former bias, now brings the node up with the supply, and the amplifier holds it within millivolts of vcas once settled.
+
+## Ripple rectified at pg
+
+A 50 mV ripple at 10 MHz moved every output's mean by -0.57% at tt (the ripple bench). pg followed the ripple by only 74% while pgf, whose capacitor returns to vdd, followed it fully, so M3 and M4 rectified the VSG ripple left between them and the loop moved pg's mean to hold the core current. With the cascodes and the regulated outputs it was -0.34%. About 2 pF from pg to vdd (xc_follow in the OTA) makes pg follow the ripple: -0.13% at tt, at a cost of about 4 degrees of the loop's phase margin.
+
+## Supply ripple near the loop's crossover
+
+psrr_low, the output current change per 100 mV of ripple with the outputs held, peaks at 0.3 to 0.6 MHz: 2.7% at tt, code 12, low range, before this work and 2.1 to 3.4% after it (the psrr block deck bench/blocks/psrr_ac.sp at each corner). Below 10 kHz it fell from 0.41% to 0.05% with the cascodes. Near the core loop's crossover (0.6 MHz) the loop no longer holds pg to vdd, pg strays from vdd by 4 to 7% of the ripple, and the filter's pole at 0.2 MHz passes about half of that to the reference copy's VSG. Each attempt below is the psrr block deck on a copy of the cells, code 12, low range:
+
+1. A capacitor from pg to vdd, 0.3 to 3 pF, so pg follows vdd by itself: 3.45 to 3.58% at tt against 3.43%. The capacitor slows the OTA's output as much as it steadies pg.
+2. The ramp balance network taken from A to vss, to vdd, or out: 4.3%, 4.8% and 4.7% at tt. It helps where it is.
+3. The filter's resistor four and sixteen times longer: 1.5% at tt and 2.6% at ss_cold, then no better. Above the pole the copy lost the VSG correction that the loop makes for M3's VSD, because pcas follows vdd by only 84%. With an ideal pcas the floor was 1.0 to 1.1%, set by the long resistor's own capacitance to the substrate, which kept pgf from following vdd better than 98.8%.
+4. A second filter with the same pole on the cascode gate (pcas to the copy's cascode), so that the copy keeps step with M3 in both VSG and VSD, and a pole of 12 kHz (320 kOhm and 40 pF on pgf, 1.28 MOhm and 10 pF on the cascode gate): 0.36 / 0.40 / 0.31% at tt / ss_cold / ff_hot, the best so far. But the bypass hangs the 40 pF on pg while the start-up runs. The OTA could not slew it back after the kick, the outputs sat 2.5 times high for 20 us and then relaxed with the filter's 13 us, and the loop's start-up state had 49.6 degrees at tt. It was not kept.
+
+The row stays open in signoff/pending. What is left is either a start-up that charges a large filter capacitor without loading pg (a driver of its own, then the bypass for the last millivolts), or a core loop whose pg follows vdd by itself near its crossover, which the Miller capacitor from pg to B prevents (compensation through a cascode node of the OTA instead).
