@@ -18,7 +18,7 @@ PROBE_PORTS = ["probe_a", "probe_x"]
 OFFSET_SOURCE = "voffset"
 OFFSET_NET = "reg_ref"
 PROBED_SINK = "xsink0"
-# after the offset is put back in series with ref, d0 must sit this close to r0
+# with the offset taken out at ref, d0 must land this close to r0
 LANDING_SHARE = 0.05
 LANDING_FLOOR = 5e-6
 
@@ -52,7 +52,7 @@ def regulator_ports(text):
     return {port: lower.index(port) + 1 for port in ("ref", "sense", "gate")}, len(ports)
 
 
-def the_regulator(body, positions, count):
+def the_regulator(body, count):
     """Index in `body` and words of the sink's one cas_reg instance."""
     found = [(index, line.split()) for index, line in enumerate(body)
              if line.split() and line.split()[0].lower().startswith("x") and line.split()[-1].lower() == "cas_reg"]
@@ -71,7 +71,7 @@ def sink_copy(sink_text, regulator_text):
     Every other line is the sink's own, so the copy follows the sink as it changes."""
     positions, count = regulator_ports(regulator_text)
     ports, body = subcircuit(sink_text, "sink")
-    index, words = the_regulator(body, positions, count)
+    index, words = the_regulator(body, count)
     gate, ref = words[positions["gate"]], words[positions["ref"]]
     used = nets_of(body) | {port.lower() for port in ports}
     taken = [net for net in ("probe_a", OFFSET_NET) if net in used]
@@ -108,7 +108,7 @@ def output_nets(top_text, sink_text, regulator_text):
     """[(sense net, ref net)] in the top for each sink, in the top's order, xsink0 first."""
     positions, count = regulator_ports(regulator_text)
     sink_ports, sink_body = subcircuit(sink_text, "sink")
-    _, words = the_regulator(sink_body, positions, count)
+    _, words = the_regulator(sink_body, count)
     lower = [port.lower() for port in sink_ports]
     places = {}
     for port in ("sense", "ref"):
