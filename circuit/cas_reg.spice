@@ -35,8 +35,9 @@ xpull_copy pull_feed pg vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
 xpull_bound gate vss pull_feed vdd sg13_lv_pmos w=0.6u l=10u ng=1
 
 * compensation
-* Miller across the second stage, with a nulling resistor near 1/gm of the stage. The gate node
-* carries the output's 1 pF and every cascode gate, which sets the second pole near 3 MHz.
-xr_null gate zero vss rppd w=0.5u l=80u b=0
+* Miller across the second stage, whose output carries the 1 pF and every cascode gate. The nulling
+* resistor, about 83 kOhm, is above 1/gm of the stage at every corner (54 kOhm at ff_hot). At
+* 42 kOhm the zero stayed in the right half plane, and the loop had 46 to 55 degrees.
+xr_null gate zero vss rppd w=0.5u l=160u b=0
 xc_miller zero first cap_cmim w=36u l=36u
 .ends cas_reg
