@@ -25,9 +25,12 @@ TIE = 0.6
 UNIT_OFFSET = 1.3
 
 # routing
-TRACK_PITCH = 0.5
-TRACK_WIDTH = 0.24
-TRACKS = 16
+# The busiest rows need 18 tracks (14 drain nets and 4 shields), which fit under the nmir line
+# only with the first track low and a pitch of 0.45 um.
+TRACK_FIRST = 0.15
+TRACK_PITCH = 0.45
+TRACK_WIDTH = 0.22
+TRACKS = 18
 TRUNK_WIDTH = 0.24
 CUT = 0.16
 VIA = 0.19
@@ -53,6 +56,21 @@ def drain_nets():
         for group, count in enumerate(GROUP_UNITS):
             nets[f"d{output}_{group}"] = count
     return nets
+
+
+def owner(net):
+    """Output of a drain net, or r for the reference slices."""
+    return "r" if net.startswith("r") else net.split("_")[0]
+
+
+def shielded(nets):
+    """The nets in their order, with a vss shield wherever the output changes."""
+    order = []
+    for net in nets:
+        if order and owner(order[-1]) != owner(net):
+            order.append("vss")
+        order.append(net)
+    return order
 
 
 def placement():
@@ -204,20 +222,29 @@ def draw(placed):
                 # dummy: gate, drain and source on vss, so LVS drops it
                 box(METAL1, x + 0.07, y + UNIT_W + 0.13, x + ACTIVE_X - 0.07, y + UNIT_W + 0.43)
 
-    # vertical trunks, one a net, spread over the inner columns
-    names = ["nmir"] + list(drain_nets())
+    # vertical trunks, one a net and a vss shield between outputs, spread over the inner columns
+    names = ["nmir"] + shielded(drain_nets())
     span_left = origin(0, 1)[0]
     span = COLUMNS * PITCH_X
-    trunks = {name: snap(span_left + (k + 0.5) * span / len(names)) for k, name in enumerate(names)}
+    columns = [(name, snap(span_left + (k + 0.5) * span / len(names))) for k, name in enumerate(names)]
+    trunks = {name: x for name, x in columns if name != "vss"}
 
-    # horizontal tracks, one a net in every row
-    reach = {name: [] for name in names}
+    # horizontal tracks, one a net in every row, grouped by output with vss shields between
+    # The shields run the full width onto the side ties.
+    reach = {name: [] for name in trunks}
+    shields = []
     for row in range(1, grid_rows - 1):
         _, y = origin(row, 0)
-        nets = sorted({net for (each, net) in drains if each == row})
-        assert len(nets) <= TRACKS
-        for track, net in enumerate(nets):
-            track_y = y + TRACK_PITCH / 2 + track * TRACK_PITCH
+        tracks = shielded(sorted({net for (each, net) in drains if each == row}))
+        assert len(tracks) <= TRACKS
+        for track, net in enumerate(tracks):
+            track_y = y + TRACK_FIRST + track * TRACK_PITCH
+            if net == "vss":
+                box(METAL2, 0, track_y - TRACK_WIDTH / 2, right + TIE, track_y + TRACK_WIDTH / 2)
+                for x in (TIE / 2, right + TIE / 2):
+                    square(VIA1, x, track_y, VIA)
+                shields.append(track_y)
+                continue
             xs = drains[row, net]
             for drain_x in xs:
                 square(VIA1, drain_x, track_y, VIA)
@@ -230,8 +257,13 @@ def draw(placed):
         square(VIA2, trunks["nmir"], nmir_y, VIA)
         reach["nmir"].append(nmir_y)
 
-    # trunks up to the ports at the top edge
-    for name, x in trunks.items():
+    # trunks up to the ports at the top edge, shields down onto every track shield
+    for name, x in columns:
+        if name == "vss":
+            box(METAL3, x - TRUNK_WIDTH / 2, min(shields) - 0.3, x + TRUNK_WIDTH / 2, top + TIE)
+            for shield_y in shields:
+                square(VIA2, x, shield_y, VIA)
+            continue
         bottom = min(reach[name]) - 0.3
         box(METAL3, x - TRUNK_WIDTH / 2, bottom, x + TRUNK_WIDTH / 2, top + TIE)
         label(METAL3, name, x - TRUNK_WIDTH / 2, top, x + TRUNK_WIDTH / 2, top + TIE)
