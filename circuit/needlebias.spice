@@ -10,11 +10,11 @@
 xcore vdd vss pg nb b trim_0 trim_1 trim_2 trim_3 pcas core
 xota vdd vss b nb pg pg b bypass ota
 xstartup vdd vss nb pg nmir release pcas startup
-xfilter vdd vss pg pgf release bypass ref_filter
+xfilter vdd vss pg pgf pcas pcasf release bypass ref_filter
 xreplica vdd vss pg pcas gmtest replica
 
 * reference side
-xreference vdd vss pgf pcas hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference
+xreference vdd vss pgf pcasf hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference
 xcas_bias vdd vss nmir vcas cas_bias
 xarray vss nmir r0 r1 r2 r3 r4 r5 r6 r7
 + d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5
@@ -31,6 +31,7 @@ xsink3 vdd vss pg vcas r0 nmir out3 d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 code3_0 code3_
 xwire_pg pg vss cparasitic c=20f
 xwire_pgf pgf vss cparasitic c=10f
 xwire_pcas pcas vss cparasitic c=10f
+xwire_pcasf pcasf vss cparasitic c=10f
 xwire_nb nb vss cparasitic c=10f
 xwire_b b vss cparasitic c=10f
 xwire_vcas vcas vss cparasitic c=150f

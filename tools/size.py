@@ -38,6 +38,9 @@ CRITERIA = {
         {"devices": r"xm_boost_load(_diode)?", "reason": "near M3's current density, so the diode sits near pg"},
         {"devices": r"xm_tail(_diode)?", "type": "nmos", "current": 1.9e-6, "length": 1.0, "gm_id": 24.6,
          "criterion": "gm/ID near 25, so the tail saturates near 0.12 V"},
+        {"devices": r"xm_in[pn]_cas", "reason": "as wide as the pair, short, so fold sits about 0.2 V above the tail"},
+        {"devices": r"xvbn_copy", "reason": "a tenth of M3 on pg"},
+        {"devices": r"xvbn_diode", "reason": "small and long, so vbn sits one VGS of the cascodes above fold"},
         {"devices": r"xm_in[pn]", "type": "nmos", "current": 1.1e-6, "length": 1.0, "gm_id": 28.8,
          "vsb": 0.1, "criterion": "32 uS at 1.1 uA, weak inversion, source 0.22 V above the bulk"},
         {"devices": r"xm_load(_diode)?",
@@ -65,6 +68,7 @@ CRITERIA = {
         {"devices": r"xm_bias_(copy|diode)|xm_gate_reset", "label": "gate let-down",
          "reason": "a 20 to 50 nA copy of the core current that lets the bypass gate down over microseconds"},
         {"devices": r"xm_bypass", "reason": "about 7 kOhm with 0.45 V of gate drive above pg at ss, 0 C"},
+        {"devices": r"xm_bypass_cas", "reason": "the bypass at a fifth of its width, for the cascode gate filter's smaller capacitor"},
     ],
     "reference": [
         {"devices": r"xcopy", "reason": "exactly M3, carries the core current"},
