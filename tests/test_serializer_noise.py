@@ -35,7 +35,7 @@ def test_square_level_and_polarity(tmp_path):
     _, time, value = record(tmp_path, "--noise-rms", "0")
     assert value.max() == pytest.approx(0.050, rel=1e-6)
     assert value.min() == pytest.approx(-0.050, rel=1e-6)
-    late = time > 10e-9
+    late = (time > 10e-9) & (time < 190e-9)
     assert np.sqrt(np.mean(value[late] ** 2)) == pytest.approx(0.050 * np.sqrt(1 - 4 * 30e-12 / 3e-9), rel=0.01)
     # high in the first half of each period, low in the second
     assert value[np.argmin(np.abs(time - 100.25e-9))] == pytest.approx(0.050)
@@ -48,9 +48,11 @@ def test_square_edges_known_answer():
     assert value == pytest.approx([0, 0.025, 0.05, 0.05, 0, -0.025, -0.05], abs=1e-12)
 
 
-def test_whole_record_starts_at_zero(tmp_path):
+def test_whole_record_starts_and_ends_at_zero(tmp_path):
     _, time, value = record(tmp_path)
     assert value[0] == 0
+    assert value[-1] == 0
+    assert np.abs(value[time > 199.5e-9]).max() < 0.05
     assert np.sqrt(np.mean(value ** 2)) == pytest.approx(np.hypot(0.030, 0.049), rel=0.03)
 
 
@@ -91,3 +93,15 @@ def test_bad_arguments_fail(tmp_path, arguments):
         serializer_noise.main(["--out", str(out), *arguments])
     assert stop.value.code != 0
     assert not out.exists()
+
+
+# block deck
+
+def test_deck_places_the_dut_first_and_runs_on_one_thread():
+    import runner
+    from conftest import ROOT
+    lines = (ROOT / "bench" / "blocks" / "serializer_noise.sp").read_text().splitlines()
+    runner.check_dut_first(lines)
+    control = lines[lines.index(".control"):]
+    assert next(line for line in control if not line.startswith(("pre_osdi", ".control"))) == "set num_threads=1"
+    assert ".include ../../build/serializer_noise.spice" in lines

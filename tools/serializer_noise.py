@@ -13,8 +13,9 @@ SEED = 20260
 FILTER_ORDER = 4
 # samples drawn and dropped ahead of the record, so the filter's start-up is not in it
 WARM_UP = 2000
-# The record fades in over this time, so it starts at 0 V and the quiet part ahead of it
-# sees no step and no offset.
+# The record fades in and out over this time, so it starts and ends at 0 V. The quiet part ahead
+# then sees no step, and a mean of the current into an output taken past the end holds no charge
+# left on the output node's capacitance.
 FADE = 1e-9
 
 
@@ -63,7 +64,7 @@ def waveform(seed, step, length, rms, bandwidth, peak, frequency, edge):
     time = np.arange(count) * step
     noise = band_limited(rng, count, step, rms, bandwidth)
     clock = square(time, peak, frequency, edge)
-    fade = np.clip(time / FADE, 0, 1)
+    fade = np.clip(np.minimum(time, time[-1] - time) / FADE, 0, 1)
     fade = 0.5 - 0.5 * np.cos(np.pi * fade)
     return time, fade * (noise + clock), noise, clock
 

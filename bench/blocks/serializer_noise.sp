@@ -4,13 +4,15 @@ whole-circuit mean shift under the serializer's supply noise, outputs on CML pai
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 .param supply=1.2 trim=8 hi=0 code=12 held=0
-.param quiet=100n noisy=200n
+.param quiet=100n noisy=200n tail=10n
 .csparam quiet={quiet}
+.csparam noisy={noisy}
 .csparam half={quiet + noisy/2}
-.csparam stop={quiet + noisy}
-* reltol 1e-3, because at 1e-4 the noisy part takes about 390 steps a ns (18 minutes). On the
-* first 5 ns of the record the current's mean shift reads 8.16% here, 7.82% at 1e-4 and 7.73% at 1e-5.
-.options method=gear reltol=1e-3
+.csparam finish={quiet + noisy}
+.csparam stop={quiet + noisy + tail}
+* reltol 1e-4 even though the noisy part then takes about 400 steps a ns (20 minutes at tt).
+* On 100 ns of noise at 1e-3 the current's mean shift read 0.27% against 0.14%, while the node means agreed within 0.05 mV.
+.options method=gear reltol=1e-4
 
 .include ../../circuit/core.spice
 .include ../../circuit/ota.spice
@@ -113,28 +115,29 @@ wrdata serializer_noise.txt i(vout0) vdd out0 xdut.pg xdut.pgf xdut.nb xdut.b xd
 + xdut.xsink0.vcas_own xdut.d0_0 xdut.r0
 
 * supply at the pin
-meas tran pin_mean avg v(vdd) from=$&quiet to=$&stop
-meas tran pin_rms rms v(vdd) from=$&quiet to=$&stop
-meas tran pin_max max v(vdd) from=$&quiet to=$&stop
-meas tran pin_min min v(vdd) from=$&quiet to=$&stop
+meas tran pin_mean avg v(vdd) from=$&quiet to=$&finish
+meas tran pin_rms rms v(vdd) from=$&quiet to=$&finish
+meas tran pin_max max v(vdd) from=$&quiet to=$&finish
+meas tran pin_min min v(vdd) from=$&quiet to=$&finish
 let pin_ac_mv = sqrt(pin_rms^2 - pin_mean^2)/1m
 let pin_pp_mv = (pin_max - pin_min)/1m
 echo pin rms_mv $&pin_ac_mv pp_mv $&pin_pp_mv
 
-* Each mean is time-weighted, over the quiet part, the whole noisy part and its second half.
+* Means are time-weighted. An output's shift is its excess charge from the start of the noise
+* to the end of the tail, over the noisy time. A window that ends inside the noise would count
+* C dV/dt of the output node: 75 fF swung by 0.1 V reads as 2% over 20 ns.
 foreach output vout0 vout1 vout2 vout3
   meas tran quiet_ua avg i($output) from=0 to=$&quiet
   meas tran noisy_ua avg i($output) from=$&quiet to=$&stop
-  meas tran late_ua avg i($output) from=$&half to=$&stop
-  let shift_pct = 100*(noisy_ua/quiet_ua - 1)
-  let late_pct = 100*(late_ua/quiet_ua - 1)
+  let shift_pct = 100*(noisy_ua/quiet_ua - 1)*(stop - quiet)/noisy
   let quiet_ua = -quiet_ua/1u
-  echo current $output quiet_ua $&quiet_ua shift_pct $&shift_pct late_pct $&late_pct
+  echo current $output quiet_ua $&quiet_ua shift_pct $&shift_pct
 end
+* nodes over the noisy part and its second half
 foreach node xdut.pg xdut.pgf xdut.nb xdut.b xdut.nmir xdut.vcas xdut.xsink0.vcas_own xdut.d0_0 out0 xdut.r0
   meas tran quiet_v avg v($node) from=0 to=$&quiet
-  meas tran noisy_v avg v($node) from=$&quiet to=$&stop
-  meas tran late_v avg v($node) from=$&half to=$&stop
+  meas tran noisy_v avg v($node) from=$&quiet to=$&finish
+  meas tran late_v avg v($node) from=$&half to=$&finish
   let shift_mv = (noisy_v - quiet_v)/1m
   let late_mv = (late_v - quiet_v)/1m
   echo node $node quiet_v $&quiet_v shift_mv $&shift_mv late_mv $&late_mv
