@@ -126,7 +126,9 @@ echo pin rms_mv $&pin_ac_mv pp_mv $&pin_pp_mv
 * Means are time-weighted. An output's shift is its excess charge from the start of the noise
 * to the end of the tail, over the noisy time. A window that ends inside the noise would count
 * C dV/dt of the output node: 75 fF swung by 0.1 V reads as 2% over 20 ns.
+* Each loop unlets its results first, because a failed meas keeps the value it held before.
 foreach output vout0 vout1 vout2 vout3
+  unlet quiet_ua noisy_ua
   meas tran quiet_ua avg i($output) from=0 to=$&quiet
   meas tran noisy_ua avg i($output) from=$&quiet to=$&stop
   let shift_pct = 100*(noisy_ua/quiet_ua - 1)*(stop - quiet)/noisy
@@ -135,6 +137,7 @@ foreach output vout0 vout1 vout2 vout3
 end
 * nodes over the noisy part and its second half
 foreach node xdut.pg xdut.pgf xdut.nb xdut.b xdut.nmir xdut.vcas xdut.xsink0.vcas_own xdut.d0_0 out0 xdut.r0
+  unlet quiet_v noisy_v late_v
   meas tran quiet_v avg v($node) from=0 to=$&quiet
   meas tran noisy_v avg v($node) from=$&quiet to=$&finish
   meas tran late_v avg v($node) from=$&half to=$&finish
