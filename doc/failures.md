@@ -199,6 +199,6 @@ In run X5 the xtalk bench gave no value at ss_cold_high (ss, 1.32 V, 0 C, wcs): 
 
 ## Longer output cascodes against the serializer's noise
 
-Under the serializer's supply noise (bench/blocks/serializer_noise.sp, tt, code 12, low range) an output that drives its CML pair sees its tail swing by about 0.48 V peak to peak. The unit cascodes, 3 / 0.13 um with a strong DIBL (gds/gm about 0.06), pass more current on the swing's high side than they lose on its low side. The unit drains then rise by 1.0 to 1.3 mV on average, while a reference slice's drain rises by 0.3 mV, and the outputs carry 0.14% more current over the noise. With the unit drains held by a 10 nF capacitor each on a copy of the top, the cascodes' own rectification reached the output unopposed, +4.9%.
+Under the serializer's supply noise (bench/blocks/serializer_noise.sp, tt, code 12, low range) an output that drives its CML pair sees its tail swing by about 0.48 V peak to peak. The unit cascodes, 3 / 0.13 um with a strong DIBL (gds/gm about 0.06), pass more current on the swing's high side than they lose on its low side. The unit drains then rise by 1.0 to 1.3 mV on average, while a reference slice's drain rises by 0.3 mV, and the outputs carry 0.12% more current over 200 ns of noise (0.14% over its first 100 ns). With the unit drains held by a 10 nF capacitor each on a copy of the top, the cascodes' own rectification reached the output unopposed, +4.9%.
 
 A copy of the sink with every unit cascode at 11.5 / 0.5 um, the same W/L, was tried to cut the DIBL. It made things worse: the shift rose from 0.27% to 0.37% (both at reltol 1e-3, 100 ns of noise), and vcas rose by 2.0 mV instead of 0.35 mV, because the larger gates couple more of the tail's swing. The longer device also has the lower threshold in this kit (see the off cascodes above), so the unit drains sat at 0.30 V against the reference slices' 0.14 V and the outputs ran 9.7% high at DC. It was not taken.
