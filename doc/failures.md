@@ -265,3 +265,9 @@ psrr_low, the output current change per 100 mV of ripple with the outputs held, 
 4. A second filter with the same pole on the cascode gate (pcas to the copy's cascode), so that the copy keeps step with M3 in both VSG and VSD, and a pole of 12 kHz (320 kOhm and 40 pF on pgf, 1.28 MOhm and 10 pF on the cascode gate): 0.36 / 0.40 / 0.31% at tt / ss_cold / ff_hot, the best so far. But the bypass hangs the 40 pF on pg while the start-up runs. The OTA could not slew it back after the kick, the outputs sat 2.5 times high for 20 us and then relaxed with the filter's 13 us, and the loop's start-up state had 49.6 degrees at tt. It was not kept.
 
 The row stays open in signoff/pending. What is left is either a start-up that charges a large filter capacitor without loading pg (a driver of its own, then the bypass for the last millivolts), or a core loop whose pg follows vdd by itself near its crossover, which the Miller capacitor from pg to B prevents (compensation through a cascode node of the OTA instead).
+
+## Longer output cascodes against the serializer's noise
+
+Under the serializer's supply noise (bench/blocks/serializer_noise.sp, tt, code 12, low range) an output that drives its CML pair sees its tail swing by about 0.48 V peak to peak. The unit cascodes, 3 / 0.13 um with a strong DIBL (gds/gm about 0.06), pass more current on the swing's high side than they lose on its low side. The unit drains then rise by 1.0 to 1.3 mV on average, while a reference slice's drain rises by 0.3 mV, and the outputs carry 0.12% more current over 200 ns of noise (0.14% over its first 100 ns). With the unit drains held by a 10 nF capacitor each on a copy of the top, the cascodes' own rectification reached the output unopposed, +4.9%.
+
+A copy of the sink with every unit cascode at 11.5 / 0.5 um, the same W/L, was tried to cut the DIBL. It made things worse: the shift rose from 0.27% to 0.37% (both at reltol 1e-3, 100 ns of noise), and vcas rose by 2.0 mV instead of 0.35 mV, because the larger gates couple more of the tail's swing. The longer device also has the lower threshold in this kit (see the off cascodes above), so the unit drains sat at 0.30 V against the reference slices' 0.14 V and the outputs ran 9.7% high at DC. It was not taken.
