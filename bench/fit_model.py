@@ -252,15 +252,33 @@ def unit_deck(corner, gate, drain, name):
     return lines
 
 
+# nets that every core copy shares with the bench
+SHARED_NETS = {"vdd", "vss", "nmir", "bypass"} | {f"trim_{bit}" for bit in range(trim.BITS)}
+
+
+def loop_nets(top_text):
+    """Nets of the core blocks in the top that each copy must have for its own, in order of appearance.
+
+    Taken from the top, so a net that a change adds to the core loop (pcas, for one) is not
+    shared between the copies by mistake."""
+    nets = []
+    for line in top_instances(top_text, CORE_BLOCKS, {}):
+        nets += [net for net in line.split()[1:-1] if net not in SHARED_NETS and net not in nets]
+    if not nets:
+        raise MeasureError("the core blocks have no nets of their own")
+    return nets
+
+
 def core_spread_deck(corner, trim_code, name):
     """CORE_COPIES core loops with their replicas at 27 C, each with its own mismatch, G at +-1 uA."""
     lines = ["* needlebias core copies", *mismatch_header(Path(corner.header).read_text()),
              f".include {corner.netlist}", f"vsupply vdd 0 {corner.vdd:g}", "vnmir nmir 0 dc 0.3", "vforce force 0 dc 0"]
     lines += trim_pins(trim_code)
     top = runner.TOP.read_text()
+    own = loop_nets(top)
     for copy in range(CORE_COPIES):
         # each copy's own loop nets; the start-up pair off, as once the bypass has opened
-        renamed = {"vss": "0", "bypass": "0"} | {net: f"{net}{copy}" for net in ("pg", "nb", "b", "release", "gmtest")}
+        renamed = {"vss": "0", "bypass": "0"} | {net: f"{net}{copy}" for net in own}
         lines += [*top_instances(top, CORE_BLOCKS, renamed, suffix=str(copy)),
                   f"bforce{copy} 0 gmtest{copy} i = {trim.FORCE:g} * v(force)"]
     lines += [".control", "set num_threads=1", f"option temp={trim.SEARCH_TEMP:g}",

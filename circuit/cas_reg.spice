@@ -2,10 +2,11 @@
 .subckt cas_reg vdd vss pg ref sense gate
 
 * tail, a copy on pg
-* A tenth of M3, so the tail follows the core current and not the supply. The long PMOS below
-* bounds it while the start-up holds pg low.
-xtail_copy tail_feed pg vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
-xtail_bound tail vss tail_feed vdd sg13_lv_pmos w=0.6u l=10u ng=1
+* A tenth of M3, so the tail follows the core current and not the supply. It has no bound: while
+* the start-up holds pg low the amplifier runs on more current and lifts the cascode gates, which
+* is harmless, and a long PMOS with its gate at vss in series with each copy left the DC code
+* sweeps at ss_cold needing the transient fallback.
+xtail_copy tail pg vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
 
 * reference input filter
 * All four outputs' amplifiers share ref. A step on one output swings its amplifier's tail,
@@ -29,10 +30,9 @@ xload first mirror vss vss sg13_lv_nmos w=4u l=10u ng=1
 
 * second stage
 * Twice the load's width at twice its current, so first rests at the load diode's VGS and the
-* stage adds no systematic offset. Its pull-up is a copy on pg, bounded like the tail.
+* stage adds no systematic offset. Its pull-up is a copy on pg, unbounded like the tail.
 xstage gate first vss vss sg13_lv_nmos w=8u l=10u ng=1
-xpull_copy pull_feed pg vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
-xpull_bound gate vss pull_feed vdd sg13_lv_pmos w=0.6u l=10u ng=1
+xpull_copy gate pg vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
 
 * compensation
 * Miller across the second stage, whose output carries the 1 pF and every cascode gate. The nulling

@@ -183,3 +183,18 @@ def test_top_instances_missing_or_twice_fails():
         fit_model.top_instances(top, ("xone", "xtwo"), {})
     with pytest.raises(MeasureError):
         fit_model.top_instances(top + top, ("xone",), {})
+
+
+def test_loop_nets_of_the_real_top_are_each_copys_own():
+    nets = fit_model.loop_nets(fit_model.runner.TOP.read_text())
+    assert {"pg", "nb", "b", "release", "gmtest", "pcas"} <= set(nets)
+    assert not set(nets) & fit_model.SHARED_NETS
+
+
+def test_loop_nets_follow_a_new_net_and_fail_without_blocks():
+    top = ".subckt needlebias vdd vss\nxcore vdd vss pg nb b trim_0 trim_1 trim_2 trim_3 extra core\n" \
+          "xota vdd vss b nb pg pg b bypass ota\nxstartup vdd vss nb pg nmir release extra startup\n" \
+          "xreplica vdd vss pg extra gmtest replica\n.ends needlebias\n"
+    assert fit_model.loop_nets(top) == ["pg", "nb", "b", "extra", "release", "gmtest"]
+    with pytest.raises(MeasureError):
+        fit_model.loop_nets(".subckt needlebias vdd vss\nxcore vdd vss core\n.ends needlebias\n")

@@ -80,7 +80,6 @@ CRITERIA = {
     ],
     "cas_reg": [
         {"devices": r"xtail_copy|xpull_copy", "reason": "a tenth of M3 on pg, about 1 uA that follows the core current"},
-        {"devices": r"xtail_bound|xpull_bound", "reason": "gate at vss, long, bounds the copies while pg is held low"},
         {"devices": r"xin_(ref|sense)", "reason": "100 um2 each for offset, PMOS for an input 0.1 to 0.3 V above vss"},
         {"devices": r"xload(_diode)?", "reason": "40 um2 for offset, long for gain"},
         {"devices": r"xstage", "reason": "twice the load at twice its current, so first rests at the load's VGS"},
