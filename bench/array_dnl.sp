@@ -10,17 +10,13 @@ icore pg 0 10u
 rcore pg 0 10meg
 xcore pg pg vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 
-* cascode gate stand-in, the core's PMOS diode on 1 uA
-ipcas pcas 0 1u
-xpcas pcas pcas vdd vdd sg13_lv_pmos w=0.4u l=5u ng=1
-
 * range, 0 then 1, through 1 kOhm
 vrange range 0 dc 0
 bhi hi_src 0 v = {vdd} * v(range)
 rhi hi_src hi 1k
 
 * reference slices and their cascodes, as in the top level
-xreference vdd 0 pg pcas hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference
+xreference vdd 0 pg hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference
 xcas_bias vdd 0 nmir vcas cas_bias
 
 * array under test

@@ -99,7 +99,7 @@ def mirror_lines(corner, i_ref, title):
     lines += [f"vsupply vdd 0 {corner.vdd:g}",
               ".func bit(c, w) {floor((c + 0.25) / w) - 2 * floor((c + 0.25) / (2 * w))}",
               f"bhi hi 0 v = {corner.vdd:g} * v(range)",
-              "xreference vdd 0 vdd vdd hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference",
+              "xreference vdd 0 vdd hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference",
               "xcas_bias vdd 0 nmir vcas cas_bias",
               "xarray 0 nmir r0 r1 r2 r3 r4 r5 r6 r7 " + " ".join(
                   f"d{output}_{group}" for output in range(runner.OUTPUTS) for group in range(6)) + " mirror_array",
@@ -109,13 +109,10 @@ def mirror_lines(corner, i_ref, title):
     for output in range(runner.OUTPUTS):
         drains = " ".join(f"d{output}_{group}" for group in range(6))
         lines += [f"rcode{output}_{bit} bit{bit} code{output}_{bit} {runner.INPUT_OHM:g}" for bit in range(runner.CODE_BITS)]
-        lines += [f"xsink{output} vdd 0 pg vcas r0 nmir out{output} {drains} "
+        lines += [f"xsink{output} vdd 0 vcas nmir out{output} {drains} "
                   + " ".join(f"code{output}_{bit}" for bit in range(runner.CODE_BITS)) + " sink",
                   f"vout{output} out{output}_src 0 dc {runner.OUTPUT_VOLT}",
                   f"rout{output} out{output}_src out{output} {runner.OUTPUT_OHM:g}"]
-    # the sinks' amplifiers take their bias from pg, here a PMOS diode like M3 on 10 uA, placed
-    # last so that the array and the sinks draw their mismatch as before
-    lines += ["icore pg 0 10u", "xcore pg pg vdd vdd sg13_lv_pmos w=8u l=2u ng=1"]
     return lines
 
 
@@ -259,8 +256,8 @@ SHARED_NETS = {"vdd", "vss", "nmir", "bypass"} | {f"trim_{bit}" for bit in range
 def loop_nets(top_text):
     """Nets of the core blocks in the top that each copy must have for its own, in order of appearance.
 
-    Taken from the top, so a net that a change adds to the core loop (pcas, for one) is not
-    shared between the copies by mistake."""
+    Taken from the top, so a net that a change adds to the core loop is not shared between the
+    copies by mistake."""
     nets = []
     for line in top_instances(top_text, CORE_BLOCKS, {}):
         nets += [net for net in line.split()[1:-1] if net not in SHARED_NETS and net not in nets]

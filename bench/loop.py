@@ -32,11 +32,11 @@ def check_hold_net(body):
     if HOLD_NET not in nets:
         raise MeasureError(f"the top has no net {HOLD_NET}")
 
-    # boost is the OTA's eighth port and gate the filter's eighth
+    # boost is the OTA's eighth port and gate the filter's sixth
     ota, filters = instances(body, "ota"), instances(body, "ref_filter")
-    if len(ota) != 1 or len(ota[0]) != 10 or len(filters) != 1 or len(filters[0]) != 10:
+    if len(ota) != 1 or len(ota[0]) != 10 or len(filters) != 1 or len(filters[0]) != 8:
         raise MeasureError("the top does not have one OTA and one ref_filter with their ports")
-    if ota[0][8].lower() != HOLD_NET or filters[0][8].lower() != HOLD_NET:
+    if ota[0][8].lower() != HOLD_NET or filters[0][6].lower() != HOLD_NET:
         raise MeasureError(f"the OTA's boost and the filter's gate are not both on {HOLD_NET}")
 
 

@@ -185,9 +185,9 @@ def replica_probe(netlist_text, quantity="gm"):
     if not match:
         raise SimulationError("the netlist has no replica subcircuit")
     ports = match[1].split()
-    if len(ports) != 5:
-        raise SimulationError("the replica does not have the ports vdd vss pg pcas rep")
-    rep = ports[4].lower()
+    if len(ports) != 4:
+        raise SimulationError("the replica does not have the ports vdd vss pg rep")
+    rep = ports[3].lower()
     for line in match[2].splitlines():
         words = line.lower().split()
         if len(words) >= 6 and words[0].startswith("x") and words[5] == "sg13_lv_nmos" and words[1] == words[2] == rep:

@@ -2,14 +2,13 @@
 .subckt ota vdd vss inp inn out pg cm boost
 
 * tail bias
-* The tail diode is fed by a fifth of M3 on pg, so the tail follows the core current and not the
-* supply. A long PMOS with its gate at vss below it bounds the tail when pg is pulled low, because
-* a degenerated load cannot carry a large tail and the OTA would then pull pg further down. That
-* long PMOS alone set the tail before, which then rose 62% from 1.08 to 1.32 V, and the OTA's offset
-* with it moved gm by about 0.2%.
-xm_tail_source tail_feed pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-xm_tail_bound nt vss tail_feed vdd sg13_lv_pmos w=1.2u l=10u ng=1
-* gm/ID near 25 at 1.2 to 1.4 uA, so the tail saturates near 0.12 V
+* The tail diode is fed by a long PMOS with its gate at vss rather than by a copy on pg, so the
+* tail stays bounded (1.3 to 2.7 uA over the corners) when pg is pulled low. A degenerated load
+* cannot carry the tail of a copy on pg there, and the OTA would then pull pg further down.
+* An rppd feed bounds the tail as well, but together with the rppd load it left ngspice
+* unable to find the operating point at ff_hot.
+xm_tail_source nt vss vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1
+* gm/ID near 25 at 1.9 uA, so the tail saturates near 0.12 V
 xm_tail_diode nt nt vss vss sg13_lv_nmos w=8u l=1u ng=1
 xm_tail tail nt vss vss sg13_lv_nmos w=8u l=1u ng=1
 
@@ -35,21 +34,8 @@ xm_boost_load out mirror_boost vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
 
 * input pair
 * 1 uA each in weak inversion (28 uS), so VGS sits about 0.2 V below the core's drains
-xm_inp fold_p inp tail vss sg13_lv_nmos w=10u l=1u ng=1
-xm_inn fold_n inn tail vss sg13_lv_nmos w=10u l=1u ng=1
-
-* pair cascodes
-* The Miller capacitor returns to fold_n, the low-impedance source of the output-side cascode, so
-* pg has no capacitance to B or A and follows vdd by itself between the loop's crossover and the
-* filter's pole. With Cc on pg itself, pg strayed from vdd by 4 to 7% of a ripple near 0.5 MHz.
-xm_inp_cas mirror vbn fold_p vss sg13_lv_nmos w=10u l=0.5u ng=1
-xm_inn_cas out vbn fold_n vss sg13_lv_nmos w=10u l=0.5u ng=1
-
-* cascode gate bias
-* A small, long NMOS diode on a tenth of M3's current puts fold_n about 0.2 V above the tail. The
-* copy has no bound below it, because a bound with its gate at vss made vbn follow vdd by 32%.
-xvbn_copy vbn pg vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
-xvbn_diode vbn vbn vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+xm_inp mirror inp tail vss sg13_lv_nmos w=10u l=1u ng=1
+xm_inn out inn tail vss sg13_lv_nmos w=10u l=1u ng=1
 
 * load
 * 6.4 / 4 um, the area that holds its random offset. Each device has 103 kOhm of rppd in its
@@ -62,20 +48,18 @@ xr_load_diode vdd source_diode vss rppd w=0.5u l=100u b=1
 xr_load vdd source_out vss rppd w=0.5u l=100u b=1
 
 * compensation
-* About 5 pF from B into fold_n through 41 kOhm. The current it feeds back reaches pg through the
-* cascode, so the crossover (1.4 to 1.9 MHz) is set by M4's gm against pg's capacitance, which is
-* mostly the supply follower below, rather than by Cc.
-xr_null fold_n zero vss rppd w=0.5u l=80u b=0
-xc_miller cm zero cap_cmim w=57u l=57u
+* Rz and Cc hang on the pg port rather than on out. Both are the same net in the top, but a
+* loop probe placed between out and pg then sees the whole loop, not a local loop through Cc.
+* 62 kOhm, well above 1/gm4 (13 kOhm), because the path through A adds gm3/gm1 to the zero
+* and the zero must stay in the left half-plane at every corner
+xr_null pg zero vss rppd w=0.5u l=120u b=0
+* 2.5 pF, crossover near 1.3 MHz at tt
+xc_miller cm zero cap_cmim w=40.5u l=40.5u
 
-* supply follower
-* About 8 pF from pg to vdd, so pg follows a fast ripple on vdd, and it sets the loop's crossover.
-* With Cc on pg and no follower, pg followed a 10 MHz ripple by 74% only, M3 and M4 rectified the
-* VSG ripple left between them, and the loop moved pg's mean to hold the core current while the
-* filtered reference copy saw no ripple: a 50 mV ripple took 0.57% off every output. At 2 and
-* 5 pF the loop had 54 to 64 degrees.
-xc_follow pg vdd cap_cmim w=72u l=72u
-
-* Cc no longer sits between pg, which rides a supply ramp, and B, so no ramp current reaches B
-* and the equal network from pg to A that balanced it is gone.
+* ramp balance
+* While the supply ramps, pg follows it and Cc pours C dV/dt (33 nA on a 100 us ramp) into B
+* alone, so M2 carries more than M1 and the core runs 0.5 % low until the ramp ends. An equal
+* network from pg to A pours the same current into M1, and the two branches stay balanced.
+xr_balance pg zero_balance vss rppd w=0.5u l=120u b=0
+xc_balance inn zero_balance cap_cmim w=40.5u l=40.5u
 .ends ota

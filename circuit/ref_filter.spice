@@ -1,5 +1,5 @@
 * low-pass between pg and the reference PMOS gate, bypassed during start-up
-.subckt ref_filter vdd vss pg pgf pcas pcasf release gate
+.subckt ref_filter vdd vss pg pgf release gate
 
 * series resistor
 * rppd 0.5 / 155 um, about 80 kOhm, so the pole sits near 0.2 MHz with the capacitor below
@@ -10,14 +10,6 @@ xr_filter pg pgf vss rppd w=0.5u l=155u b=0
 * the PMOS source and only the VSG has to settle through the resistor. At a fixed pole the
 * resistor's noise at pgf falls as the capacitor grows, which is why it is not smaller.
 xc_filter pgf vdd cap_cmim w=81u l=81u
-
-* cascode gate filter
-* The same pole on pcas for the reference copy's cascode, so the copy's VSD keeps step with its
-* VSG. Below the pole the copy follows M3 in both, and above it in neither. Filtering the gate
-* alone left the copy without the VSG correction that the loop makes for M3's VSD, because pcas
-* follows vdd by only 84%. The cascode takes no current, so 320 kOhm and 2.5 pF serve here.
-xr_cas pcas pcasf vss rppd w=0.5u l=620u b=0
-xc_cas pcasf vdd cap_cmim w=41u l=41u
 
 * kick while the start-up is active
 * minimum logic, it only drives the kick gates
@@ -54,6 +46,4 @@ xc_gate gate vdd cap_cmim w=25.6u l=25.6u
 * above pg. Once open it sees no VDS, because no DC current flows in the filter, so it leaves
 * no offset on pgf.
 xm_bypass pg gate pgf vss sg13_lv_nmos w=5u l=0.5u ng=1
-* the same for the cascode gate filter, a fifth as wide for its quarter of the capacitance
-xm_bypass_cas pcas gate pcasf vss sg13_lv_nmos w=1u l=0.5u ng=1
 .ends ref_filter

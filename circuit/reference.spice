@@ -1,14 +1,14 @@
 * reference branch: 10 uA copy and the eight slice cascodes
-.subckt reference vdd vss pg pcas hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7
+.subckt reference vdd vss pg hi nmir vcas r0 r1 r2 r3 r4 r5 r6 r7
 
 * 10 uA copy on pg
 * W 8u L 2u: exactly the core's M3, so it carries the core current (Early voltage near 23 V)
 xcopy top pg vdd vdd sg13_lv_pmos w=8u l=2u ng=1
 
-* cascode
-* On the core's pcas, exactly M3's cascode, so the copy sits at M3's VSD. It replaces a level shift
-* that held the drain at a fixed height above vss, where the copy's VSD took the whole supply.
-xcopy_cas nmir pcas top vdd sg13_lv_pmos w=8u l=1u ng=1
+* drain level shift
+* The gate is at vss and the well at its own source, so the copy's drain sits one PMOS VSG above vss
+* (0.59 V at tt), nearer M3's drain at node A than nmir is. With its drain at nmir the copy runs about 1% high.
+xlevel nmir vss top top sg13_lv_pmos w=8u l=2u ng=1
 
 * range inverter
 * minimum length logic, sized only to switch a gate line

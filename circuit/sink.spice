@@ -1,27 +1,20 @@
 * one output: unit cascodes, their code switches, and the charge balance on nmir
-.subckt sink vdd vss pg vcas ref nmir out d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4
-
-* the output's own cascode bias
-* Its own amplifier holds the base unit drain d0 at the reference slice drain ref, so an output's
-* units sit at the reference units' VDS whatever the output does. With the gates on vcas the unit
-* drain rose 17 to 30 mV as a CML tail rode the supply, and the output 0.8 to 0.9% with it.
-* A group turning on draws its cascode gates' charge from the 1 pF here, not from a shared node.
-xreg vdd vss pg ref d0 vcas_own cas_reg
-xc_own vcas_own vss cap_cmim w=26u l=26u
-* About 100 kOhm from vcas brings the node up with the supply, where the amplifier alone slewed
-* it at 0.35 V/us and the outputs rang for 2 us. Once settled the amplifier holds the node within
-* millivolts of vcas, so the resistor carries under 0.2 uA, which the loop takes up.
-xr_own vcas vcas_own vss rppd w=0.5u l=200u b=0
+.subckt sink vdd vss vcas nmir out d0 d1 d2 d3 d4 d5 code0 code1 code2 code3 code4
 
 * base group, always on
 * unit cascode W 3u L 0.13u: minimum L has the highest VT here, so an off cascode leaks under 4 nA at ff_hot
-* The base group sits on the output's own bias as well. When three other outputs step at once, their
-* recharge through 100 kOhm pulls the shared vcas down by 25 to 40 mV within 10 ns, and on vcas
-* itself the base cascodes passed that dip to the output (10 % in the low range).
-xcas0_0 out vcas_own d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xcas0_1 out vcas_own d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xcas0_2 out vcas_own d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xcas0_3 out vcas_own d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
+* The base group sits on the shared vcas, which no switching here disturbs.
+xcas0_0 out vcas d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xcas0_1 out vcas d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xcas0_2 out vcas d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
+xcas0_3 out vcas d0 vss sg13_lv_nmos w=3u l=0.13u ng=1
+
+* switched groups' own cascode bias
+* A group turning on draws its cascode gates' charge from here, not from the shared vcas, which
+* dipped 140 to 240 mV on a 0 to 31 step and took every other output down by 75 % for a few ns.
+* About 100 kOhm and 1 pF, so the shared vcas sees only the recharge, spread over 0.1 us.
+xr_own vcas vcas_own vss rppd w=0.5u l=200u b=0
+xc_own vcas_own vss cap_cmim w=26u l=26u
 
 * group 1, code bit 0
 * code switches are minimum logic because they carry no DC current
@@ -43,10 +36,9 @@ xcas1_0 out slow1 d1 vss sg13_lv_nmos w=3u l=0.13u ng=1
 * One 6.4 / 5 um for every two units, at the units' L so they follow the units over range and
 * corner, sized on the xtalk bench. The high level is d0 and not vdd, because a full swing put its
 * overlap charge on nmir too. The switches are of minimum length, whose high VT keeps their leakage
-* out of d0 (a 1 um pull-down added 17 nA to a code-0 output at ff_hot). About 5 kOhm in the
-* pull-down lets the capacitors take their charge as the units give it up in the high range. With
-* 15 kOhm they lagged by 10 to 20 ns, which three outputs stepping at once added up to 15 mV on nmir.
-xr_balance1 balance1 balance_low1 vss rppd w=0.5u l=10u b=0
+* out of d0 (a 1 um pull-down added 17 nA to a code-0 output at ff_hot), and about 15 kOhm in the
+* pull-down lets the capacitors take their charge about as slowly as the units give it up.
+xr_balance1 balance1 balance_low1 vss rppd w=0.5u l=30u b=0
 xbalance_low1 balance_low1 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance_high1 balance1 code0_n d0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance1_0 balance1 nmir balance1 vss sg13_lv_nmos w=3.2u l=5u ng=1
@@ -60,7 +52,7 @@ xpull2 gate2 code1_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xr_slow2 gate2 slow2 vss rppd w=0.5u l=100u b=0
 xcas2_0 out slow2 d2 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas2_1 out slow2 d2 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xr_balance2 balance2 balance_low2 vss rppd w=0.5u l=10u b=0
+xr_balance2 balance2 balance_low2 vss rppd w=0.5u l=30u b=0
 xbalance_low2 balance_low2 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance_high2 balance2 code1_n d0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance2_0 balance2 nmir balance2 vss sg13_lv_nmos w=6.4u l=5u ng=1
@@ -76,7 +68,7 @@ xcas3_0 out slow3 d3 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas3_1 out slow3 d3 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas3_2 out slow3 d3 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas3_3 out slow3 d3 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xr_balance3 balance3 balance_low3 vss rppd w=0.5u l=10u b=0
+xr_balance3 balance3 balance_low3 vss rppd w=0.5u l=30u b=0
 xbalance_low3 balance_low3 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance_high3 balance3 code2_n d0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance3_0 balance3 nmir balance3 vss sg13_lv_nmos w=6.4u l=5u ng=1
@@ -97,7 +89,7 @@ xcas4_4 out slow4 d4 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas4_5 out slow4 d4 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas4_6 out slow4 d4 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas4_7 out slow4 d4 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xr_balance4 balance4 balance_low4 vss rppd w=0.5u l=10u b=0
+xr_balance4 balance4 balance_low4 vss rppd w=0.5u l=30u b=0
 xbalance_low4 balance_low4 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance_high4 balance4 code3_n d0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance4_0 balance4 nmir balance4 vss sg13_lv_nmos w=6.4u l=5u ng=1
@@ -128,7 +120,7 @@ xcas5_12 out slow5 d5 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas5_13 out slow5 d5 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas5_14 out slow5 d5 vss sg13_lv_nmos w=3u l=0.13u ng=1
 xcas5_15 out slow5 d5 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xr_balance5 balance5 balance_low5 vss rppd w=0.5u l=10u b=0
+xr_balance5 balance5 balance_low5 vss rppd w=0.5u l=30u b=0
 xbalance_low5 balance_low5 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance_high5 balance5 code4_n d0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbalance5_0 balance5 nmir balance5 vss sg13_lv_nmos w=6.4u l=5u ng=1

@@ -1,5 +1,5 @@
 * start-up, pulls pg down and charges nmir until nb has risen
-.subckt startup vdd vss nb pg nmir release pcas
+.subckt startup vdd vss nb pg nmir release
 
 * sense of nb
 * weak pull-up, 0.4 to 0.7 uA, the only current left after release
@@ -11,12 +11,6 @@ xm_sense sense nb vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 * minimum-size, no static current once sense is low
 xm_inv_p release sense vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 xm_inv_n release sense vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-
-* cascode gates on while the core is off
-* pcas comes from a copy of the core current, so it sits near vdd until nb rises, and the PMOS
-* cascodes then held M3 back while the start-up pulled pg ever lower. On a 1 us ramp pg reached
-* 0.86 V under vdd and the outputs rang for 2 us.
-xm_cascodes pcas sense vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * limited pull-down on pg
 * about 5 uA at tt, so the OTA can take pg back as soon as it has a tail current

@@ -174,7 +174,7 @@ def test_top_instances_rename_nets_and_keep_order():
 def test_top_instances_of_the_real_top():
     lines = fit_model.top_instances(fit_model.runner.TOP.read_text(), fit_model.REFERENCE_BLOCKS, {"vss": "0", "hi": "0"})
     assert [line.split()[0] for line in lines] == list(fit_model.REFERENCE_BLOCKS)
-    assert "xreference vdd 0 pgf pcasf 0 nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference" in lines
+    assert "xreference vdd 0 pgf 0 nmir vcas r0 r1 r2 r3 r4 r5 r6 r7 reference" in lines
 
 
 def test_top_instances_missing_or_twice_fails():
@@ -187,7 +187,7 @@ def test_top_instances_missing_or_twice_fails():
 
 def test_loop_nets_of_the_real_top_are_each_copys_own():
     nets = fit_model.loop_nets(fit_model.runner.TOP.read_text())
-    assert {"pg", "nb", "b", "release", "gmtest", "pcas"} <= set(nets)
+    assert set(nets) == {"pg", "nb", "b", "release", "gmtest"}
     assert not set(nets) & fit_model.SHARED_NETS
 
 

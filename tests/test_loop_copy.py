@@ -66,7 +66,7 @@ def test_hold_copy_brings_out_only_bypass():
     assert body_lines(held) == body_lines(settled)
     ota = [line.split() for line in held if line.split()[-1:] == ["ota"]]
     filters = [line.split() for line in held if line.split()[-1:] == ["ref_filter"]]
-    assert ota[0][8] == "bypass" and filters[0][8] == "bypass"
+    assert ota[0][8] == "bypass" and filters[0][6] == "bypass"
 
 
 def test_hold_copy_follows_a_removed_line():

@@ -9,7 +9,6 @@
 .include ../../circuit/reference.spice
 .include ../../circuit/cas_bias.spice
 .include ../../circuit/mirror_array.spice
-.include ../../circuit/cas_reg.spice
 .include ../../circuit/sink.spice
 
 * supply

@@ -26,10 +26,10 @@ vtrim3 trim_3 0 {bit3*supply}
 vboost boost 0 {boost*supply}
 
 * loop
-xcore vdd 0 pg nb b trim_0 trim_1 trim_2 trim_3 pcas core
+xcore vdd 0 pg nb b trim_0 trim_1 trim_2 trim_3 core
 xota vdd 0 b nb pg pg b boost ota
-xstartup vdd 0 nb pg nmir release pcas startup
-xreplica vdd 0 pg pcas gmtest replica
+xstartup vdd 0 nb pg nmir release startup
+xreplica vdd 0 pg gmtest replica
 
 * stand-in for the reference
 xref_copy nmir pg vdd vdd sg13_lv_pmos w=8u l=2u ng=1

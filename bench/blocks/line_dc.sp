@@ -14,7 +14,6 @@ whole-circuit output current against the supply, with CML loads riding it, one c
 .include ../../circuit/reference.spice
 .include ../../circuit/cas_bias.spice
 .include ../../circuit/mirror_array.spice
-.include ../../circuit/cas_reg.spice
 .include ../../circuit/sink.spice
 .include ../../circuit/needlebias.spice
 .include ../cml_load.spice

@@ -14,7 +14,6 @@ whole-circuit output current against the supply, outputs held or riding, with th
 .include ../../circuit/reference.spice
 .include ../../circuit/cas_bias.spice
 .include ../../circuit/mirror_array.spice
-.include ../../circuit/cas_reg.spice
 .include ../../circuit/sink.spice
 .include ../../circuit/needlebias.spice
 .include ../cml_load.spice
@@ -116,6 +115,6 @@ let r0_mv = (v(xdut.r0)[n] - v(xdut.r0)[0])/1m
 let out_mv = (v(out0)[n] - v(out0)[0])/1m
 echo line out_pct $&out_pct up $&out_up_pct down $&out_down_pct core_pct $&core_pct tail_pct $&tail_pct copy_pct $&copy_pct m3_pct $&m3_pct pgpgf_uv $&pgpgf_uv
 echo path sg_mv $&sg_mv top_mv $&top_mv nmir_mv $&nmir_mv vcas_mv $&vcas_mv d0_mv $&d0_mv r0_mv $&r0_mv out_mv $&out_mv
-echo op nb $&v(xdut.nb)[m] pcas $&v(xdut.pcas)[m] own $&v(xdut.xsink0.vcas_own)[m] vcas $&v(xdut.vcas)[m] r0 $&v(xdut.r0)[m] d0 $&v(xdut.d0_0)[m] first $&v(xdut.xsink0.xreg.first)[m]
+echo op nb $&v(xdut.nb)[m] top $&v(xdut.xreference.top)[m] pg $&v(xdut.pg)[m] vcas $&v(xdut.vcas)[m] r0 $&v(xdut.r0)[m] d0 $&v(xdut.d0_0)[m]
 .endc
 .end

@@ -14,7 +14,6 @@ whole-circuit output current ripple against supply ripple, outputs held at 0.6 V
 .include ../../circuit/reference.spice
 .include ../../circuit/cas_bias.spice
 .include ../../circuit/mirror_array.spice
-.include ../../circuit/cas_reg.spice
 .include ../../circuit/sink.spice
 .include ../../circuit/needlebias.spice
 .include ../cml_load.spice
@@ -83,7 +82,7 @@ let pg_rel = mag(v(xdut.pg)/v(vdd))
 let pgf_rel = mag(v(xdut.pgf)/v(vdd))
 let vcas_rel = mag(v(xdut.vcas)/v(vdd))
 let nmir_mv = 100*mag(v(xdut.nmir)/v(vdd))
-let top_rel = mag(v(xdut.pcas)/v(vdd))
+let top_rel = mag(v(xdut.xreference.top)/v(vdd))
 print pct pg_rel pgf_rel vcas_rel nmir_mv top_rel
 let worst_low = vecmax(pct[0,40])
 let worst_high = vecmax(pct[40,60])

@@ -22,7 +22,6 @@ whole-circuit mean shift under the serializer's supply noise, outputs on CML pai
 .include ../../circuit/reference.spice
 .include ../../circuit/cas_bias.spice
 .include ../../circuit/mirror_array.spice
-.include ../../circuit/cas_reg.spice
 .include ../../circuit/sink.spice
 .include ../../circuit/needlebias.spice
 .include ../cml_load.spice

@@ -15,7 +15,6 @@ whole-circuit start-up on a supply ramp of length ramp, both ranges, codes 0 and
 .include ../../circuit/reference.spice
 .include ../../circuit/cas_bias.spice
 .include ../../circuit/mirror_array.spice
-.include ../../circuit/cas_reg.spice
 .include ../../circuit/sink.spice
 .include ../../circuit/needlebias.spice
 

@@ -18,21 +18,21 @@ needlebias is a trimmed constant-gm bias generator on IHP SG13G2 for the 1.2 V C
 
 ## How it works
 
-M1 is a diode-connected NMOS on node A (net nb). M2 is four copies of M1 with the trimmed rppd resistor R in their common source, and its drain is node B. The OTA drives the gates of the equal PMOS M3 and M4 (net pg) so that A and B sit at the same voltage, and both branches then carry the current at which gm1 R is fixed. M3 and M4, like every other PMOS copy on pg (the replica's and the reference copy), sit under a PMOS cascode whose gate is the shared net pcas. pcas is a small PMOS diode about 0.9 V under vdd, fed by a copy of M1 at a tenth of its current, so every copy sees the VSD of M3 and that VSD follows the supply rather than taking it. The trim switches are under 1% of their segments at 1.08 V, ss, 0 C, because their gates sit at the trim pins, which a tester or the serializer's logic holds at vdd. In this kit gm1 R comes out at about 0.92, so R is about 9.4 kOhm at trim code 8. The OTA's non-inverting input is on B, because raising pg lowers B far more than A. Swapped, the loop is positive and the core latches. M1 and the M2 units are 3.7 / 2 um. The loop holds their gate-source difference at I x R, about 92 mV, so every millivolt of threshold mismatch between them moves gm by 0.9%, and the gate area is chosen for that.
+M1 is a diode-connected NMOS on node A (net nb). M2 is four copies of M1 with the trimmed rppd resistor R in their common source, and its drain is node B. The OTA drives the gates of the equal PMOS M3 and M4 (net pg) so that A and B sit at the same voltage, and both branches then carry the current at which gm1 R is fixed. In this kit gm1 R comes out at about 0.92, so R is about 9.4 kOhm at trim code 8. The OTA's non-inverting input is on B, because raising pg lowers B far more than A. Swapped, the loop is positive and the core latches. M1 and the M2 units are 3.7 / 2 um. The loop holds their gate-source difference at I x R, about 92 mV, so every millivolt of threshold mismatch between them moves gm by 0.9%, and the gate area is chosen for that.
 
-The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.5 pF cap_cmim from pg to B with an 83 kOhm rppd nulling resistor in series. While the supply ramps, pg follows it and that capacitor pours its current into B alone, which would unbalance the two branches and hold the core current low until the ramp ends. An equal network from pg to A balances it. The OTA's tail comes from its own low-density diode (nt), fed by a fifth of M3 on pg, so it follows the core current and not the supply, with a long PMOS (gate at vss) in series that bounds it when pg is pulled low. About 2 pF from pg to vdd makes pg follow a fast ripple on the supply, so that M3 and M4 see no VSG ripple to rectify. The load PMOS carry 103 kOhm of rppd in their sources. That lowers their gm, so their noise stays small against the input pair's, and it puts both load drains at the same VSD, which leaves a systematic offset under 1 mV at tt. While the filter's bypass is still closed after start-up, the bypass gate also switches on a start-up pair in the OTA: a second NMOS pair on the same inputs, with a copy of the tail and a small load of its own, which doubles the slew on pg while the filter's 10 pF hangs on it. It is a whole OTA of its own, so held on it moves the core current by only -0.04 to +0.07% (run B1, bench/blocks/boost_offset.sp), and it fades as one when the bypass opens.
+The loop is a two-stage amplifier (the OTA, then M4 into B), compensated by a 2.5 pF cap_cmim from pg to B with a 62 kOhm rppd nulling resistor in series. While the supply ramps, pg follows it and that capacitor pours its current into B alone, which would unbalance the two branches and hold the core current low until the ramp ends. An equal network from pg to A balances it. The OTA's tail comes from its own low-density diode (nt), fed by a long PMOS with its gate at vss, so the tail saturates at about 0.12 V and stays bounded when pg is pulled low. The load PMOS carry 103 kOhm of rppd in their sources. That lowers their gm, so their noise stays small against the input pair's, and it puts both load drains at the same VSD, which leaves a systematic offset under 1 mV at tt. While the filter's bypass is still closed after start-up, the bypass gate also switches on a start-up pair in the OTA: a second NMOS pair on the same inputs, with a copy of the tail and a small load of its own, which doubles the slew on pg while the filter's 10 pF hangs on it. It is a whole OTA of its own, so held on it moves the core current by only -0.04 to +0.07% (run B1, bench/blocks/boost_offset.sp), and it fades as one when the bypass opens.
 
 The replica is a copy of M3 into a diode-connected copy of M1. Its drain is the pin gmtest, so a tester can force ±1 uA there and compute gm from the voltage change. The production trim does exactly this at 27 C, and every bench whose figure follows the core current trims the same way first.
 
-The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. During start-up a kick pulls the filtered node down and an NMOS bypass ties it to pg. The bypass stays closed after the start-up releases, and its gate is let down slowly by a small copy of the core current, so it opens 1 to 25 us later, once pg has settled. The reference branch takes a 10 uA copy from pgf, through its cascode on pcas, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. nmir then has to rise by about 0.1 V with only two slices to lift the gates of 148 units, so a rising hi also fires a pulse of about 0.18 us (an rppd into a cap_cmim, and a NAND) that turns on a small PMOS into nmir and brings most of that charge. A code bit turns its group on by switching the group's common cascode gate between the output's own cascode bias and vss, so nothing lies in series with the output current. That bias comes from an amplifier of each output's own (cas_reg), which holds the drain of the output's base units at the drain of reference slice 0. So the output units run at the reference units' VDS whatever the output node does, and a CML tail riding the supply no longer moves the current through the cascodes' finite gain. The amplifier is a PMOS pair (the drains sit only 0.14 to 0.24 V above vss) and an NMOS second stage with a Miller capacitor, 2 uA in all, and it sees r0 through about 200 kOhm and 0.5 pF of its own, so that a step on one output does not reach the others through r0. vcas, which the reference slices' cascodes use and which precharges each output's bias through 100 kOhm, comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
+The reference PMOS sees pg through an 80 kOhm, 10 pF low-pass (ref_filter, pole near 0.2 MHz), which keeps the core's own noise off the outputs at 1 MHz. During start-up a kick pulls the filtered node down and an NMOS bypass ties it to pg. The bypass stays closed after the start-up releases, and its gate is let down slowly by a small copy of the core current, so it opens 1 to 25 us later, once pg has settled. The reference branch takes a 10 uA copy from pgf, through a PMOS level shift that holds the copy's drain near M3's, into eight reference slices. Each slice is a unit NMOS with its own unit cascode on vcas, and the gate line nmir is the slices' common top. Every output unit has its own unit cascode as well, so a reference unit and an output unit run at the same current density in both ranges. In the high range the cascodes of six slices are switched off, which quarters the reference and makes each unit carry 5 uA instead of 1.25 uA. nmir then has to rise by about 0.1 V with only two slices to lift the gates of 148 units, so a rising hi also fires a pulse of about 0.18 us (an rppd into a cap_cmim, and a NAND) that turns on a small PMOS into nmir and brings most of that charge. A code bit turns its group on by switching the group's common cascode gate between vcas and vss, so nothing lies in series with the output current. vcas comes from cas_bias, a diode with a 15 kOhm rppd in its source fed by a copy of the unit current. The diode follows the range because its current does, and the resistor gives the units 0.14 V of VDS in the low range and 0.24 V in the high range at tt, so the low range fits under nmir when hot and the high range keeps the headroom that compliance needs.
 
-A code step on one output must leave the others alone, although all of them share nmir and r0. Each sink's groups take their cascode bias from a node of their own, with 1 pF to vss, so the charge that newly switched cascode gates draw does not come from a shared node. About 50 kOhm of rppd into each group's cascode gates makes its unit drains move in 5 to 10 ns, because in the drawn array a drain track runs beside other outputs' tracks. The units of an off group sit at VDS = 0 and hold about twice the channel charge of a saturated unit, which they take from nmir as the group turns off and give back as it turns on. NMOS capacitors on nmir, one 6.4 / 5 um for every two units at the units' L, have their source and drain switched between vss (group on) and the base drain (group off), so they hold the complement and nmir sees almost no net charge. The results section gives what a step of one output, and of three at once, does to the others.
+A code step on one output must leave the others alone, although all of them share vcas and nmir. Each sink's switched groups take their cascode bias from a node of their own, vcas through about 100 kOhm with 1 pF to vss, so the charge that newly switched cascode gates draw does not come from the shared vcas, and the always-on base group stays on vcas itself. About 50 kOhm of rppd into each group's cascode gates makes its unit drains move in 5 to 10 ns, because in the drawn array a drain track runs beside other outputs' tracks. The units of an off group sit at VDS = 0 and hold about twice the channel charge of a saturated unit, which they take from nmir as the group turns off and give back as it turns on. NMOS capacitors on nmir, one 6.4 / 5 um for every two units at the units' L, have their source and drain switched between vss (group on) and the base drain (group off), so they hold the complement and nmir sees almost no net charge. A step of one output from code 0 to 31 and back moves each other output by at most 7.5%, for a few ns, and all are back within 1% after 0.13 us (run S9, schematic, array extracted).
 
 The unit NMOS of the reference slices and the outputs form the drawn array, mirror_array (layout/mirror_array.py). It is a grid of 10 x 15 identical 8 / 5 um units in one orientation inside a ring of dummies, 112.7 x 125.6 um. Units are placed in point-symmetric pairs, so every group of two or more units has its centroid on the array's centre, and the four single units sit nearest the centre. Substrate ties to vss run below every row and at both sides. Each row has a Metal2 track for every drain net in it, and vertical Metal3 trunks join the rows. Every whole-circuit bench simulates this array as extracted by Magic.
 
 ![mirror_array layout](doc/plots/mirror_array_layout.png)
 
-The start-up senses nb. While the core is off it pulls pg down through a 5 uA device, injects about 30 uA into nmir and holds pcas at vss, so the cascodes do not hold M3 back before their bias exists, and it lets go of all three once nb passes about 0.3 V, leaving 0.6 uA.
+The start-up senses nb. While the core is off it pulls pg down through a 5 uA device and injects about 30 uA into nmir, and it lets go of both once nb passes about 0.3 V, leaving 0.6 uA.
 
 A numpy and scipy model (model/needlebias_model.py) predicts every output's current against code and range, the trim code, the output-to-output and trim spreads and the output noise, from block simulations at the same corner. Its bench fits it and compares it with the whole circuit's transistors at every corner (doc/model.md).
 
@@ -124,16 +124,16 @@ Python packages are listed in requirements.txt (numpy, scipy, pytest, matplotlib
 |---|---|---|---|
 | gmtest pin | not in the port list | replica drain brought out | a production trim needs gm at a pin (design review P1) |
 | Miller network | from the OTA's output to B | from pg to B | the same net in the top, but the loop probe between the OTA's output and pg then sees the whole loop |
-| reference copy | drain on nmir | drain under a PMOS cascode on pcas, as M3, M4 and the replica's PMOS | every copy sits at M3's VSD, which follows the supply (supply rejection) |
+| reference copy | drain on nmir | drain on a PMOS level shift above nmir | holds the copy's VSD near M3's, which halves its Early-effect error |
 | slice cascodes | unit cascodes | twice the output cascode's width | they run at 20 to 60 mV of VDS, and the width takes back the VGS that DIBL and triode add there |
 | mirror unit | 55 to 70 um² of gate | 8 / 5 um, 40 um² | a fixed-seed run gives a 1.49% unit sigma, inside the 1.5% budget, and the smaller gate load on nmir helps the range switch settle |
-| OTA tail | a PMOS copy on pg into the tail diode | the copy on pg with a long PMOS (gate at vss) in series | the degenerated load cannot carry a tail copied from pg when pg is pulled low (design review D5), and the long PMOS alone made the tail rise 62% with the supply |
+| OTA tail | a PMOS copy on pg into the tail diode | a long PMOS with its gate at vss | the degenerated load cannot carry a tail copied from pg when pg is pulled low (design review D5) |
 | compensation | Miller network from pg to B | the same network, and an equal one from pg to A | balances the two core branches while the supply ramps (design review D1) |
 | trim step | at most 2.5% of gm | 1.8 to 2.5% | unchanged in bound, widened from 1.6 to 2.2% so the range holds the mismatch spread (design review D3) |
 | vcas | a diode on a copy of the unit current | the same diode with an rppd in its source | spreads the unit VDS between the ranges (see above) |
 | range-step kick | none | a 0.18 us pulse into nmir on a rising hi | the two high-range slices alone took 1.8 to 2.0 us to settle nmir, against the 2 us stretch row |
 | OTA start-up pair | none | a second pair with its own tail and load, on while the bypass gate is high | one pair slewed pg with the filter's 10 pF on it for 3.5 us at ss_hot_low, and a 1 us ramp took 5.07 us there (design review D9) |
-| output cascode bias | vcas | one node for each output with 1 pF, held by the output's own regulator (cas_reg) and precharged from vcas through 100 kOhm | a 0 to 31 step drew its cascode gates' charge from the shared vcas, which dipped 140 mV and took the other outputs down by 79% (run XT0, design review E7), and the output's current rose 0.8 to 0.9% with the supply through the cascodes' finite gain |
+| switched groups' cascode bias | vcas | vcas through 100 kOhm onto 1 pF, one node for each output | a 0 to 31 step drew its cascode gates' charge from the shared vcas, which dipped 140 mV and took the other outputs down by 79% (run XT0, schematic, array extracted; design review E7) |
 | code switching | minimum switches straight onto the cascode gates | 50 kOhm between the switches and the gates | the array's drain tracks couple up to 15 fF between outputs (Magic's extraction of the array, run XT6, doc/failures.md; design review E7) |
 | charge balance on nmir | none | NMOS capacitors on nmir, switched opposite to each group | an off group's units take channel charge from nmir, which moved the other outputs by 13% for up to 1 us (run XT0, schematic, array extracted; design review E7) |
 

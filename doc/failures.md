@@ -253,18 +253,31 @@ Fix: each output's cascode gates now come from an amplifier of its own (circuit/
 
 ## Ripple rectified at pg
 
-A 50 mV ripple at 10 MHz moved every output's mean by -0.57% at tt (the ripple bench). pg followed the ripple by only 74% while pgf, whose capacitor returns to vdd, followed it fully, so M3 and M4 rectified the VSG ripple left between them and the loop moved pg's mean to hold the core current. With the cascodes and the regulated outputs it was -0.34%. About 2 pF from pg to vdd (xc_follow in the OTA) makes pg follow the ripple: -0.13% at tt, at a cost of about 4 degrees of the loop's phase margin.
+A 50 mV ripple at 10 MHz moved every output's mean by -0.57% at tt (the ripple bench). pg followed the ripple by only 74% while pgf, whose capacitor returns to vdd, followed it fully, so M3 and M4 rectified the VSG ripple left between them and the loop moved pg's mean to hold the core current. With the cascodes and the regulated outputs it was -0.34%, and 2 pF from pg to vdd brought it to -0.13% (ripple bench at tt on copies of the cells). The form kept, Cc on a cascode node of the OTA (next section) and 8 pF from pg to vdd, gives -0.02%.
 
 ## Supply ripple near the loop's crossover
 
-psrr_low, the output current change per 100 mV of ripple with the outputs held, peaks at 0.3 to 0.6 MHz: 2.7% at tt, code 12, low range, before this work and 2.1 to 3.4% after it (the psrr block deck bench/blocks/psrr_ac.sp at each corner). Below 10 kHz it fell from 0.41% to 0.05% with the cascodes. Near the core loop's crossover (0.6 MHz) the loop no longer holds pg to vdd, pg strays from vdd by 4 to 7% of the ripple, and the filter's pole at 0.2 MHz passes about half of that to the reference copy's VSG. Each attempt below is the psrr block deck on a copy of the cells, code 12, low range:
+psrr_low, the output current change per 100 mV of ripple with the outputs held, peaked at 0.3 to 0.6 MHz: 2.7% at tt, code 12, low range, before this work and 2.1 to 3.4% with the cascodes and the regulators (the psrr block deck bench/blocks/psrr_ac.sp at each corner). Below 10 kHz it fell from 0.41% to 0.05% with the cascodes. Near the core loop's crossover the loop no longer held pg to vdd, pg strayed from vdd by 4 to 7% of the ripple, and the filter's pole at 0.2 MHz passed about half of that to the reference copy's VSG. Each attempt is the psrr block deck on a copy of the cells, code 12, low range:
 
-1. A capacitor from pg to vdd, 0.3 to 3 pF, so pg follows vdd by itself: 3.45 to 3.58% at tt against 3.43%. The capacitor slows the OTA's output as much as it steadies pg.
-2. The ramp balance network taken from A to vss, to vdd, or out: 4.3%, 4.8% and 4.7% at tt. It helps where it is.
+1. A capacitor from pg to vdd, 0.3 to 3 pF, so pg follows vdd by itself: 3.45 to 3.58% at tt against 3.43%. The capacitor slowed the OTA's output as much as it steadied pg, because the Miller capacitor still tied pg to B.
+2. The ramp balance network taken from A to vss, to vdd, or out: 4.3%, 4.8% and 4.7% at tt.
 3. The filter's resistor four and sixteen times longer: 1.5% at tt and 2.6% at ss_cold, then no better. Above the pole the copy lost the VSG correction that the loop makes for M3's VSD, because pcas follows vdd by only 84%. With an ideal pcas the floor was 1.0 to 1.1%, set by the long resistor's own capacitance to the substrate, which kept pgf from following vdd better than 98.8%.
-4. A second filter with the same pole on the cascode gate (pcas to the copy's cascode), so that the copy keeps step with M3 in both VSG and VSD, and a pole of 12 kHz (320 kOhm and 40 pF on pgf, 1.28 MOhm and 10 pF on the cascode gate): 0.36 / 0.40 / 0.31% at tt / ss_cold / ff_hot, the best so far. But the bypass hangs the 40 pF on pg while the start-up runs. The OTA could not slew it back after the kick, the outputs sat 2.5 times high for 20 us and then relaxed with the filter's 13 us, and the loop's start-up state had 49.6 degrees at tt. It was not kept.
+4. A second filter with the same pole on the copy's cascode gate, so that the copy keeps step with M3 in both VSG and VSD, and a pole of 12 kHz (320 kOhm and 40 pF on pgf, 1.28 MOhm and 10 pF on the cascode gate): 0.36 / 0.40 / 0.31% at tt / ss_cold / ff_hot, the best so far. But the bypass hangs the 40 pF on pg while the start-up runs. The OTA could not slew it back after the kick, the outputs sat 2.5 times high for 20 us and then relaxed with the filter's 13 us, and the loop's start-up state had 49.6 degrees at tt. It was not kept.
+5. Kept: the Miller capacitor returns to fold_n, the source of an NMOS cascode in the OTA's output branch, which is referenced to vss as B is, so pg has no capacitance to B or A. The second filter of attempt 4 on the cascode gate stays, at the first filter's 0.2 MHz pole, with its own bypass. The crossover is then set by M4's gm against pg's capacitance, and 2 and 5 pF from pg to vdd left the loop 54 to 64 degrees, so the follower is 8 pF (66 to 72 degrees, start-up state 68 to 69). The cascode gate's bias first hung below a bounded copy on pg, whose bound made it follow vdd by 32% and put that ripple on fold_n, and B with it; it is now an unbounded copy. pg now follows vdd within 1.5% at every frequency, and psrr_low is 0.7 to 1.2%. What is left is the VSG correction above the pole again, and a lower pole brings back the start-up of attempt 4.
 
-The row stays open in signoff/pending. What is left is either a start-up that charges a large filter capacitor without loading pg (a driver of its own, then the bypass for the last millivolts), or a core loop whose pg follows vdd by itself near its crossover, which the Miller capacitor from pg to B prevents (compensation through a cascode node of the OTA instead).
+The row stays open in signoff/pending with the best figure of the kept form.
+
+## DC code sweeps that fell back to a transient operating point
+
+In run S10c the dnl bench's code sweep needed ngspice's transient fallback in 15 of its 20 mismatch samples at ss_cold, and the noise bench's sweep at ss_cold as well. Each regulator took its tail and its second stage's pull-up from copies on pg with a long PMOS, its gate at vss, in series to bound them while the start-up holds pg low. On a copy of one failing sample (ss_cold, sample 1) every one of the 64 code points went to gmin stepping, and code 14 in the high range failed it and source stepping too. Without the two bounds no point failed, 46 of 64 went to gmin stepping and the sweep took 79 s against 131 s. The bounds are gone; while pg is held low the amplifiers only lift the cascode gates. A longer itl2 (20 to 60) did not help, and a smaller rshunt (1 GOhm) did not either.
+
+## The model bench's core copies on one pcas
+
+The model bench builds 30 copies of the core loop for the spread of G, renaming each copy's loop nets from a fixed list. pcas, new in the core, was not on the list, so the 30 copies shared one cascode gate and one start-up pull-down on it, and the block's operating point needed the transient fallback at tt (run S10c). The copies' own nets are now every net of the core blocks in the top except the supplies, the trim pins, nmir and the bypass gate (bench/fit_model.py, loop_nets, with its tests).
+
+## Regulator phase margin
+
+The first regulator had a 42 kOhm nulling resistor, below 1/gm of its second stage (54 kOhm at ff_hot), so the zero stayed in the right half plane, and the loop had 46 to 55 degrees over the corners (bench/regloop.py). At 83 kOhm it has 75 to 80 degrees.
 
 ## Longer output cascodes against the serializer's noise
 
