@@ -175,20 +175,20 @@ The plan in the needlebias architecture was reviewed by reading, before any circ
    * - V1
      - Several outputs changing code at once: with out0 to out2 stepping from code 0 to 31 together and out3 the victim, out3 moved by 19.7% at tt in the high range (15.4 to 21.3% at the other corners), about 6.8% for each aggressor, through a 14.8 mV rise of nmir and a 37.5 mV dip of vcas. The xtalk bench stepped one output only.
      - the outputs are not independent
-     - The xtalk bench adds the joint step, and xtalk_peak and xtalk_settle take the worst of both. Each output's base cascodes sit on its own bias node, now held by the output's regulator, the balance capacitors' pull-down is 5 kOhm, and the array's drain tracks of different outputs have vss shields between them (0.27 fF where 21 fF coupled). The joint step is still 9.1 to 14.6%, worst in the high range's step up through nmir, and xtalk_peak stays open in signoff/pending (doc/failures.md, "Several outputs stepping at once").
-     - xtalk bench at every corner (run S10); tests/test_xtalk.py, tests/test_layout.py
+     - The xtalk bench adds the joint step, and xtalk_peak and xtalk_settle take the worst of both. The array's drain tracks of different outputs now have vss shields between them (0.27 fF where 21 fF coupled). Ten forms of the sink were tried (doc/failures.md, "Several outputs stepping at once"); the best whole-run figure, 8.9 to 14.4%, came with the supply form, which is not in the product. xtalk_peak stands open in signoff/pending.
+     - xtalk bench at every corner (run S11); tests/test_xtalk.py, tests/test_layout.py
    * - V2
      - The range step is set by nmir's time constant (0.21 to 0.50 us), and range_settle was 1.67 us at ff_hot, 1.88 us at fs and 2.115 us at fs at 1.08 V against the stretch limit of 2 us.
      - stretch row near its limit
-     - No change of its own. With the regulators the outputs also wait for r0 and vcas to reach the new range's level (about 0.4 us), and range_settle is 1.39 to 1.90 us at the sign-off corners (run S10). The crossing fs at 1.08 V was not run again.
-     - rangesw bench at every corner (stretch row range_settle)
+     - No change. The crossing fs at 1.08 V was not run again.
+     - rangesw bench at every corner (stretch row range_settle, run S11)
    * - V3
      - A 50 mV ripple at 10 MHz moved every output's mean by -0.55% at tt, five times the small-signal figure, because pg followed vdd by 74% while pgf followed it fully, and M3 and M4 rectified the VSG ripple between them.
      - blocks ripple_shift
-     - Cc now returns to a cascode node of the OTA, so pg has no capacitance to B or A, and 8 pF from pg to vdd make pg follow a fast ripple: -0.02% at tt (doc/failures.md, "Ripple rectified at pg").
-     - ripple bench at every corner (row ripple_shift, run S10); tests/test_supply.py
+     - The ripple bench judges it (row ripple_shift, open in signoff/pending). The supply form, with Cc on a cascode node of the OTA and 8 pF from pg to vdd, gave -0.02% at tt, but it is not in the product (doc/failures.md, "Ripple rectified at pg" and "The supply form taken out again").
+     - ripple bench at every corner (run S11); tests/test_supply.py
    * - V4
      - A seeded stand-in of the serializer's noise on vdd moved each output's mean by +3.1 to +3.3% at tt with the CML pairs riding, by a cause not yet probed.
      - cause unknown
-     - Probed with tools/serializer_noise.py and bench/blocks/serializer_noise.sp (30 mV rms to 5 GHz and a 1 GHz square of 50 mV, seed 20260, through 1 Ohm and 1 nH, 200 ns): on the circuit of c806417 each output rose by 0.120%, not 3.1%, carried by the unit drains, whose mean the cascodes lift by 1.0 to 1.3 mV as they rectify the CML tail's swing (run N0, doc/failures.md). The regulators hold the base unit drains at r0, and on the supply work's circuit the same deck gives +0.004% (run N1). The record outside CI judges it over a long run.
+     - Probed with tools/serializer_noise.py and bench/blocks/serializer_noise.sp (30 mV rms to 5 GHz and a 1 GHz square of 50 mV, seed 20260, through 1 Ohm and 1 nH, 200 ns): on the circuit of c806417 each output rose by 0.120%, not 3.1%, carried by the unit drains, whose mean the cascodes lift by 1.0 to 1.3 mV as they rectify the CML tail's swing (run N0, doc/failures.md). On the supply form, whose regulators hold the base unit drains at r0, the same deck gave +0.004% (run N1). The record outside CI judges it over a long run.
      - runs N0 and N1 (tt, code 12, low range); tests/test_serializer_noise.py

@@ -232,7 +232,7 @@ The kept form, run through the xtalk bench at tt, gives a joint peak of 12.98% (
 
 ## The core and the reference copy following the supply
 
-With every output held at 0.6 V, the outputs rose 1.02% at tt and 1.53% at ss_cold from 1.08 to 1.32 V (bench/blocks/line_paths.sp, a DC sweep that also prints the core current, the OTA tail, the reference copy and the nodes between them, at each corner's production code). Three paths added up, each found by taking it out on its own:
+The sections from here to "Regulator phase margin" describe the supply form, a revision of the circuits that met the rows line and ripple_shift and came within 0.02 points of psrr_low, and that was taken out of the product again at the end (last section of this file). With every output held at 0.6 V, the outputs rose 1.02% at tt and 1.53% at ss_cold from 1.08 to 1.32 V (bench/blocks/line_paths.sp, a DC sweep that also prints the core current, the OTA tail, the reference copy and the nodes between them, at each corner's production code). Three paths added up, each found by taking it out on its own:
 
 1. The trim switches' gates are the trim pins, at vdd. As the supply rose, the closed switches' resistance fell and gm rose by 0.45% at tt and 0.87% at ss_cold (the same sweep with the trim pins tied to a fixed 1.2 V). The switches are now ten times wider, under 1% of their segment at 1.08 V, ss, 0 C.
 2. The OTA's tail came from a long PMOS with its gate at vss and rose 62% over the span, and the OTA's offset moved with it. The tail is now fed by a fifth of M3 on pg, with the long PMOS below it as a bound for the start-up (6 to 13% over the span). The core then moved 0.11 to 0.15%.
@@ -246,7 +246,7 @@ pcas sits near vdd until the core conducts, and on a 1 us ramp the cascodes then
 
 With each output driving its CML pair, the tail rides the supply and the output rose 0.8 to 0.96% more than with the output held (line_paths.sp with held=0, codes 12 low and 31 high). The output unit's drain rose 17 mV in the low range and 30 mV in the high range against 6 and 10 mV for the reference slices, through the minimum-length cascode's gain of about 20. Longer and thick-oxide cascodes had failed before (section "Low range moving with the supply at ff_hot").
 
-Fix: each output's cascode gates now come from an amplifier of its own (circuit/cas_reg.spice) that holds the base group's unit drain at the drain of reference slice 0. The line with the CML pairs riding is 0.09 to 0.17% at the three corners (line_paths.sp), and the main bench's error against nominal fell from 3.1% to 0.65% at tt, since the output units now sit at the reference units' VDS. Two forms failed on the way:
+The supply form gave each output's cascode gates an amplifier of its own (circuit/cas_reg.spice) that holds the base group's unit drain at the drain of reference slice 0. The line with the CML pairs riding is 0.09 to 0.17% at the three corners (line_paths.sp), and the main bench's error against nominal fell from 3.1% to 0.65% at tt, since the output units now sit at the reference units' VDS. Two forms failed on the way:
 
 1. The four amplifiers' reference inputs on r0 itself. A step on one output swings its amplifier's tail, and the input devices' gate capacitance carried it onto r0 and into every other output: the xtalk bench's single step gave 14.5% and the joint step 38.6% at tt. Each amplifier now sees r0 through about 200 kOhm and 0.5 pF: 5.8% and 14.2%.
 2. The amplifier alone on the output's 1 pF, slewing it at 0.35 V/us after start-up, so the outputs overshot by 46% and rang until 4.3 us after the ramp began. About 100 kOhm from vcas, the output's former bias, now brings the node up with the supply, and the amplifier holds it within millivolts of vcas once settled.
@@ -263,9 +263,9 @@ psrr_low, the output current change per 100 mV of ripple with the outputs held, 
 2. The ramp balance network taken from A to vss, to vdd, or out: 4.3%, 4.8% and 4.7% at tt.
 3. The filter's resistor four and sixteen times longer: 1.5% at tt and 2.6% at ss_cold, then no better. Above the pole the copy lost the VSG correction that the loop makes for M3's VSD, because pcas follows vdd by only 84%. With an ideal pcas the floor was 1.0 to 1.1%, set by the long resistor's own capacitance to the substrate, which kept pgf from following vdd better than 98.8%.
 4. A second filter with the same pole on the copy's cascode gate, so that the copy keeps step with M3 in both VSG and VSD, and a pole of 12 kHz (320 kOhm and 40 pF on pgf, 1.28 MOhm and 10 pF on the cascode gate): 0.36 / 0.40 / 0.31% at tt / ss_cold / ff_hot, the best so far. But the bypass hangs the 40 pF on pg while the start-up runs. The OTA could not slew it back after the kick, the outputs sat 2.5 times high for 20 us and then relaxed with the filter's 13 us, and the loop's start-up state had 49.6 degrees at tt. It was not kept.
-5. Kept: the Miller capacitor returns to fold_n, the source of an NMOS cascode in the OTA's output branch, which is referenced to vss as B is, so pg has no capacitance to B or A. The second filter of attempt 4 on the cascode gate stays, at the first filter's 0.2 MHz pole, with its own bypass. The crossover is then set by M4's gm against pg's capacitance, and 2 and 5 pF from pg to vdd left the loop 54 to 64 degrees, so the follower is 8 pF (66 to 72 degrees, start-up state 68 to 69). The cascode gate's bias first hung below a bounded copy on pg, whose bound made it follow vdd by 32% and put that ripple on fold_n, and B with it; it is now an unbounded copy. pg now follows vdd within 1.5% at every frequency, and psrr_low is 0.7 to 1.2%. What is left is the VSG correction above the pole again, and a lower pole brings back the start-up of attempt 4.
+5. The supply form: the Miller capacitor returns to fold_n, the source of an NMOS cascode in the OTA's output branch, which is referenced to vss as B is, so pg has no capacitance to B or A. The second filter of attempt 4 on the cascode gate stays, at the first filter's 0.2 MHz pole, with its own bypass. The crossover is then set by M4's gm against pg's capacitance, and 2 and 5 pF from pg to vdd left the loop 54 to 64 degrees, so the follower is 8 pF (66 to 72 degrees, start-up state 68 to 69). The cascode gate's bias first hung below a bounded copy on pg, whose bound made it follow vdd by 32% and put that ripple on fold_n, and B with it; it is now an unbounded copy. pg now follows vdd within 1.5% at every frequency, and psrr_low is 0.7 to 1.2%. What is left is the VSG correction above the pole again, and a lower pole brings back the start-up of attempt 4.
 
-The row stays open in signoff/pending with the best figure of the kept form.
+In the whole run S10 that form gave 0.30 to 0.32%, the best figure, against 0.7 to 1.2% from the block deck (which holds the outputs without the 100 Ohm and reads out0 only). The row stays open in signoff/pending.
 
 ## DC code sweeps that fell back to a transient operating point
 
@@ -284,3 +284,21 @@ The first regulator had a 42 kOhm nulling resistor, below 1/gm of its second sta
 Under the serializer's supply noise (bench/blocks/serializer_noise.sp, tt, code 12, low range) an output that drives its CML pair sees its tail swing by about 0.48 V peak to peak. The unit cascodes, 3 / 0.13 um with a strong DIBL (gds/gm about 0.06), pass more current on the swing's high side than they lose on its low side. The unit drains then rise by 1.0 to 1.3 mV on average, while a reference slice's drain rises by 0.3 mV, and the outputs carry 0.12% more current over 200 ns of noise (0.14% over its first 100 ns). With the unit drains held by a 10 nF capacitor each on a copy of the top, the cascodes' own rectification reached the output unopposed, +4.9%.
 
 A copy of the sink with every unit cascode at 11.5 / 0.5 um, the same W/L, was tried to cut the DIBL. It made things worse: the shift rose from 0.27% to 0.37% (both at reltol 1e-3, 100 ns of noise), and vcas rose by 2.0 mV instead of 0.35 mV, because the larger gates couple more of the tail's swing. The longer device also has the lower threshold in this kit (see the off cascodes above), so the unit drains sat at 0.30 V against the reference slices' 0.14 V and the outputs ran 9.7% high at DC. It was not taken.
+
+## The supply form taken out again
+
+Runs S10c and S10, `signoff run signoff/needlebias.toml` on the supply form (commits b5cb3a2 and 3a3ac21), met line (0.10 to 0.17%), ripple_shift, the regulators' rows and every row met before, but the dnl bench's DC code sweep needed ngspice's transient fallback in 15 (S10c) and 18 (S10) of its 60 mismatch samples, which the bench refuses, so the locked dnl row gave no value. The sweep also took 60 to 190 s a sample, two to three times as long as before. Copies of five failing samples (tt sample 2, ss_cold samples 2, 11 and 13, ff_hot sample 4) were run with one part of the form taken back each:
+
+| Copy | What failed (points on the transient fallback, of 64) |
+|---|---|
+| as run | 1 to 12 |
+| regulators out | ss_cold sample 2: none; ff_hot sample 4: 13 of the first 19 |
+| OTA before the cascode compensation | ss_cold sample 2: 3; ff_hot sample 4: none |
+| OTA tail back on the long PMOS with its gate at vss | tt sample 2 and ff_hot samples 4 and 8: none; ss_cold samples 2 and 11: 3 and 2 |
+| that, with the regulators' gain cut to a fifth | ss_cold samples 11 and 2: none and 12 |
+| trim switches back to their old width | ff_hot sample 4: 3 |
+| core without its PMOS cascodes, or the copy's cascode gate unfiltered | ff_hot sample 4: 9 and 12 |
+| the start-up's hold on pcas out | ff_hot sample 4: 10 |
+
+Sweep settings did not help either: itl2 of 20 to 100, rshunt of 1 and 0.1 GOhm, vntol of 10 and 100 uV, the codes swept backwards, each range swept on its own, and half-code steps each left one to four failing points. So the OTA's tail copy on pg makes the sweeps fail at tt and ff_hot and the regulators at ss_cold, and no single change mends every sample. The circuits are back to the form of run S9 (commit c806417), with the benches, rows and records of the supply work kept, and the supply rows stand open in signoff/pending. The supply form stays in the project's history for the next attempt, which must start from a DC sweep that converges on every sample.
+
