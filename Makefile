@@ -74,7 +74,7 @@ trim-spread: netlists gds | venv
 crossings: netlists gds | venv
 	signoff run crossings/needlebias_crossings.toml --out build/runs/crossings/latest -j 2
 
-# start-up on a 100 us supply ramp at tt, ss_cold and ff_hot, outside CI
+# start-up on a 100 us supply ramp at tt, ss_cold, ff_hot and fs, outside CI
 ramps: netlists gds | venv
 	signoff run crossings/needlebias_ramps.toml --out build/runs/ramps/latest -j 2
 

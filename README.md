@@ -51,7 +51,7 @@ Inputs are CMOS levels of the same vdd. The pin gmtest is an addition to the por
 
 ## Results
 
-Every figure below comes from run S9, `signoff run signoff/needlebias.toml -j 6` on the commit that gave each sink its own cascode bias and the charge balance on nmir, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 13 and 3 at the three corners), and the outputs of the main, startup, rangesw and xtalk benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF PASS, with both planted circuit faults caught. Run A2, `signoff run signoff/mirror_array.toml` on the same commit, ends in SIGNOFF PASS as well. doc/datasheet.md has the figures behind each row and the main curves.
+Every figure below comes from run S9, `signoff run signoff/needlebias.toml -j 6` on the commit that gave each sink its own cascode bias and the charge balance on nmir, the same run that CI makes. The circuit is schematic with estimated wire loads, and the unit array is drawn and simulated as extracted ("schematic, array extracted"). Each bench first trims the part at 27 C by the production procedure (codes 8, 13 and 3 at the three corners), and the outputs of the main, startup, rangesw and xtalk benches drive CML pairs. Corners: tt (tt, 1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, rppd and MIM at wcs), ff_hot (ff, 1.32 V, 85 C, bcs). The verdict is SIGNOFF PASS, with both planted circuit faults caught. Run A2, `signoff run signoff/mirror_array.toml` on the same commit, ends in SIGNOFF PASS as well. doc/datasheet.md has the figures behind each row and the main curves. Run S11 is the CI run on commit 89184e4: the same circuits, the array with vss shields between the outputs' drain tracks, the joint crosstalk step and the supply rows. Its verdict is SIGNOFF OPEN, with line, psrr_low, ripple_shift and xtalk_peak in signoff/pending, and every other row met, with figures within a few hundredths of run S9's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -71,8 +71,13 @@ Every figure below comes from run S9, `signoff run signoff/needlebias.toml -j 6`
 | model_curve: worst error of the model against the transistor sweep, every code of both ranges and all four outputs | 1% | 0.047 | 0.060 | 0.039 | met, model against schematic, array extracted |
 | model_trim: the model's trim code against the sixteen-code sweep's | 1 code | 0 | 1 | 0 | met, model against schematic |
 | startup_fast_ramp at the crossing ss_hot_low (signoff/needlebias_ss_hot_low.toml, run H2, design review D9) | 5 us | | | 3.34 (ss_hot_low) | met, schematic, array extracted |
-| xtalk_peak (the project's own row, design review E7): largest deviation of out1 to out3 at code 12 while out0 steps from code 0 to 31 and back, both ranges | 10% | 6.79 | 5.62 | 7.55 | met, schematic, array extracted |
-| xtalk_settle (the project's own row, design review E7): time until out1 to out3 are back within 1% | 1 us | 0.121 | 0.125 | 0.083 | met, schematic, array extracted |
+| xtalk_peak (the project's own row, design review cases E7 and V1): largest deviation of a victim at code 12 while out0 steps from code 0 to 31 and back, and while out0 to out2 step together, both ranges (run S11) | 10% | 20.07 | 15.59 | 21.71 | open (joint step), schematic, array extracted |
+| xtalk_settle (the project's own row, design review cases E7 and V1): time until every victim is back within 1%, single and joint steps (run S11) | 1 us | 0.573 | 0.622 | 0.537 | met, schematic, array extracted |
+| line (the project's own row): worst change of any output from 1.08 to 1.32 V, codes 12 and 31, both ranges, CML pairs riding, supply through 1 Ohm and 1 nH (run S11) | 0.5% | 1.86 | 2.40 | 1.47 | open, schematic, array extracted |
+| line_code0 (stretch): the same at code 0 (run S11) | 0.5% | 1.71 | 2.24 | 1.73 | missed, schematic, array extracted |
+| psrr_low (the project's own row): output current change per 100 mV of supply ripple, 1 kHz to 10 MHz, outputs held at 0.6 V, codes 12 and 31, both ranges (run S11) | 0.3% | 2.72 | 3.39 | 2.14 | open, schematic, array extracted |
+| psrr_high (stretch): the same from 10 MHz to 1 GHz (run S11) | 1% | 1.04 | 2.54 | 0.76 | missed, schematic, array extracted |
+| ripple_shift (the project's own row, design review case V3): shift of every output's mean under a 50 mV, 10 MHz sine on the supply, code 12, low range, CML pairs riding (run S11) | 0.3% | 0.57 | 0.72 | 0.37 | open, schematic, array extracted |
 | noise (stretch): output noise at 1 MHz near 40 uA | 10 pA/rtHz | 6.18 | 6.21 | 5.74 | met, schematic, array extracted |
 | range_settle (stretch): settling after the range bit switches | 2 us | 1.03 | 0.98 | 1.67 | met, schematic, array extracted |
 
@@ -88,11 +93,13 @@ The specification's logic items (a self-checking bench around a logic model, a r
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/needlebias.toml | models | every row of signoff/needlebias.limits.toml (a locked copy) on the whole circuit, with the array extracted, and the project's own rows startup_fast_ramp, loop_pm_startup, xtalk_peak and xtalk_settle |
+| signoff/needlebias.toml | models | every row of signoff/needlebias.limits.toml (a locked copy) on the whole circuit, with the array extracted, and the project's own rows startup_fast_ramp, loop_pm_startup, xtalk_peak, xtalk_settle, line, line_code0, psrr_low, psrr_high and ripple_shift |
 | signoff/mirror_array.toml | analog | the drawn array alone: the kit's KLayout DRC, Magic extraction with netgen LVS, and array_dnl (signoff/mirror_array.limits.toml, locked) on the extracted netlist |
 | signoff/needlebias_ss_hot_low.toml | models | the project's own row startup_fast_ramp at the crossing ss_hot_low (ss, 1.08 V, 85 C, wcs), where design review case D9 found the slowest 1 us ramp |
 
-All three end in SIGNOFF PASS (runs S9, A2 and H2). What is still open outside them stands in signoff/pending, which CI prints.
+signoff/mirror_array.toml and signoff/needlebias_ss_hot_low.toml end in SIGNOFF PASS, and signoff/needlebias.toml in SIGNOFF OPEN, because the supply rows and the joint crosstalk step are open (run S11). What is open stands in signoff/pending, which CI prints.
+
+The supply benches feed the supply through 1 Ohm and 1 nH and tie the input pins to the IP's own vdd, as the serializer's logic drives them: line (bench/line.py) sweeps the supply at DC, psrr (bench/psrr.py) runs .ac on it, and ripple (bench/ripple.py) puts a 50 mV sine at 10 MHz on it and compares means over whole periods once they have settled. A revision of the circuits that met line and ripple_shift (cascoded PMOS copies, an OTA compensated through a cascode node, a regulated cascode gate for each output) was taken out again because its DC code sweeps did not converge on every mismatch sample; doc/failures.md records it and what failed. The serializer's noise has a seeded stand-in, tools/serializer_noise.py, and a block deck, bench/blocks/serializer_noise.sp (design review case V4).
 
 The planted fault tests/faults/ota_inputs_swapped.patch swaps the OTA's inputs. The loop then latches, and the loop bench reads it as not negative (the return ratio at low frequency is below one), so the loop_polarity row fails. The planted fault tests/faults/group_short_of_units.patch gives the group of code bit 3 seven units in the layout script's table, so that it is drawn with six, and the model then misses the transistors by 14.6% (model_curve). The planted layout fault tests/faults/drain_on_next_track.patch puts the drain via of one unit of group d0_4 on the track of d0_5, and LVS reports the two groups' widths as wrong.
 
