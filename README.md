@@ -83,7 +83,7 @@ Every figure below comes from run S9, `signoff run signoff/needlebias.toml -j 6`
 
 At ss_cold the model picks code 12 where the sixteen-code sweep picks 13. The target, 103.27 uS, lies only 0.15 uS above the midpoint of the sweep's G at codes 12 and 13 (101.94 and 104.29 uS), so an error of 0.15% in the model's ratio R(8) / R(t) is enough to tip it. The row allows one code.
 
-Outside CI, the start-up on a 100 us ramp misses at ff_hot (6.59 us in the low range at code 0, run R4, doc/crossings.md): the output's current rises 1.74% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L4, bench/blocks/line_dc.sp with the extracted array), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every specification row, and every row of the project's own, holds at the six crossings of the specification's ranges (runs X5 and X5b, array extracted, doc/crossings.md); the thinnest are the start-up state's phase margin at ss_cold_bcs (56.5 degrees) and the crosstalk peak at ff_hot_wcs (8.7%). The 1 us ramp at ss_hot_low, which took 5.069 us before the OTA's start-up pair (run X3, design review case D9), takes 3.34 us. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T5, doc/trim_spread.md).
+Outside CI, the start-up on a 100 us ramp misses at ff_hot (6.59 us in the low range at code 0, run R4, doc/crossings.md): the output's current rises 1.74% as the supply goes from 1.08 to 1.32 V with the CML load riding it (run L4, bench/blocks/line_dc.sp with the extracted array), and three recorded attempts did not mend it (doc/failures.md). That miss stands in signoff/pending. Every specification row, and every row of the project's own, holds at the six crossings of the specification's ranges (runs X5 and X5b, array extracted, doc/crossings.md, with the single crosstalk step only; the joint step and the supply rows were not run at the crossings on these circuits); the thinnest are the start-up state's phase margin at ss_cold_bcs (56.5 degrees) and the crosstalk peak at ff_hot_wcs (8.7%). The 1 us ramp at ss_hot_low, which took 5.069 us before the OTA's start-up pair (run X3, design review case D9), takes 3.34 us. 30 trimmed mismatch samples at ss_cold and ff_hot all find their code inside the trim range (run T5, doc/trim_spread.md).
 
 The specification's logic items (a self-checking bench around a logic model, a reset test in Icarus, the OpenROAD flow with slack at two corners, and a planted fault in logic) are not applicable. needlebias has no clocked logic: its 25 control bits are static pins, and the inverters that drive its switches are transistors inside the sink, reference, startup and ref_filter blocks, simulated with them.
 

@@ -127,7 +127,7 @@ out1 to out3 hold code 12, each driving its CML pair, while out0 steps from code
 | Settling to 1%, worst of both ranges and both steps (us) | 1 | 0.121 | 0.125 | 0.083 |
 | Data crosstalk, out0 switching at 100 MHz, worse range (%) | | 0.0019 | 0.0020 | 0.0019 |
 
-The slowest settling is always the step down in the low range (0.083 to 0.125 us); the other three cases are back within 1% after 8 to 64 ns. Before each sink had its own cascode bias and the balance on nmir, the step up took the other outputs down by 79% and kept them outside 1% for up to 1.04 us at tt (run XT0, doc/failures.md).
+With out0 to out2 stepping together and out3 the victim, out3 moves by 20.07 / 15.59 / 21.71% at tt / ss_cold / ff_hot and is back within 1% after 0.57 / 0.62 / 0.54 us (run S11, the CI run on commit 89184e4, whose array has vss shields between the outputs' drain tracks); that joint step is open in signoff/pending. In run S9, with the single step only, the slowest settling is always the step down in the low range (0.083 to 0.125 us); the other three cases are back within 1% after 8 to 64 ns. Before each sink had its own cascode bias and the balance on nmir, the step up took the other outputs down by 79% and kept them outside 1% for up to 1.04 us at tt (run XT0, doc/failures.md).
 
 ## Stretch figures
 
